@@ -1,0 +1,39 @@
+# lunro build, simulation and test
+
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+include mk/logic.mk
+
+.PHONY: all sim test unit signoff headroom clean
+
+all: logic
+
+# typical nine-input conversion, one line a level
+sim: logic
+	signoff sim signoff/lunro.toml convert9 --corner tt
+	@grep -h '^# level_mv' build/signoff/lunro.sim.convert9/spec/convert9/tt/post.log
+
+test: logic unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff: logic
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+headroom:
+	signoff sim signoff/lunro.toml headroom --corner ss_cold,ff_hot --schematic
+
+clean:
+	rm -rf build
+
+# gain with supply apart from process: fast and low-R at 1.62 V, slow and high-R at 1.98 V
+.PHONY: gain-cross
+gain-cross: logic
+	signoff sim signoff/lunro.toml convert5 --corner ff_hot --at vdd=1.62 --at vddd=1.62
+	signoff sim signoff/lunro.toml convert5 --corner ss_cold --at vdd=1.98 --at vddd=1.98

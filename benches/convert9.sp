@@ -1,0 +1,25 @@
+lunro convert9: nine inputs across the range, four codes each
+.include fixture.spice
+.include logic.spice
+
+vrail rail 0 {vdd}
+vclk clk_src 0 pulse(0 {vddd} 250n 0.5n 0.5n 249.5n 500n)
+ven en_src 0 pwl(0 0 20n 0 20.5n {vddd})
+vrst rst_src 0 pwl(0 0 100n 0 100.5n {vddd})
+
+* input steps 100 ns before a CLK rise, one level every five samples
+vdv dv 0 pwl(0u 0 2.65u 0 2.651u -0.240 5.15u -0.240 5.151u -0.180 7.65u -0.180 7.651u -0.120
++ 10.15u -0.120 10.151u -0.060 12.65u -0.060 12.651u 0 15.15u 0 15.151u 0.060 17.65u 0.060
++ 17.651u 0.120 20.15u 0.120 20.151u 0.180 22.65u 0.180 22.651u 0.225)
+evfb vfb_src vref_src dv 0 1
+
+.tran 0.1n 25.1u 0 0.1n
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save clk cka ckb valid code0 code1 code2 code3 code4 dv
+run
+wrdata lunro.dat v(clk) v(cka) v(ckb) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(dv)
+.endc
+.end

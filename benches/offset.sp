@@ -1,0 +1,26 @@
+lunro offset: ring difference at dV = 0 over the slope from +-15 mV, one mismatch sample
+.include fixture.spice
+
+vrail rail 0 {vdd}
+vclk clk_src 0 0
+ven en_src 0 pwl(0 0 20n 0 20.5n {vddd})
+vrst rst_src 0 0
+
+* three settled windows: 0, +15 mV, -15 mV
+vdv dv 0 pwl(0 0 0.75u 0 0.751u 0.015 1.05u 0.015 1.051u -0.015)
+evfb vfb_src vref_src dv 0 1
+
+.tran 0.1n 1.45u 0 0.1n
+
+* 25 ring periods in each window, from the restored clocks
+.meas tran pa0 trig v(cka) val={vddd/2} rise=1 td=0.5u targ v(cka) val={vddd/2} rise=26 td=0.5u
+.meas tran pb0 trig v(ckb) val={vddd/2} rise=1 td=0.5u targ v(ckb) val={vddd/2} rise=26 td=0.5u
+.meas tran pap trig v(cka) val={vddd/2} rise=1 td=0.85u targ v(cka) val={vddd/2} rise=26 td=0.85u
+.meas tran pbp trig v(ckb) val={vddd/2} rise=1 td=0.85u targ v(ckb) val={vddd/2} rise=26 td=0.85u
+.meas tran pan trig v(cka) val={vddd/2} rise=1 td=1.15u targ v(cka) val={vddd/2} rise=26 td=1.15u
+.meas tran pbn trig v(ckb) val={vddd/2} rise=1 td=1.15u targ v(ckb) val={vddd/2} rise=26 td=1.15u
+.meas tran diff0 param='25/pa0 - 25/pb0'
+.meas tran slope param='(25/pap - 25/pbp - 25/pan + 25/pbn) / 30'
+.meas tran offset_mv param='-diff0 / slope'
+.meas tran fa_mhz param='25/pa0/1e6'
+.end

@@ -1,0 +1,13 @@
+* lunro_afe: every analog block of the macro
+.include lunro_core.spice
+.subckt lunro_afe VFB VREF IREF EN CKA CKB WIN_HI WIN_LO VDDA VDDD VSSA VSSD
+xbias IREF EN VBP VBPC VBN VDDA VSSA lunro_bias
+xcore VFB VREF VBP VBPC EN RA RB VNA VNB VDDA VSSA lunro_core
+xresa RA CKA VDDA VDDD VSSA VSSD lunro_restorer
+xresb RB CKB VDDA VDDD VSSA VSSD lunro_restorer
+xwin VNA VNB VBN EN WIN_HI WIN_LO VDDA VDDD VSSA VSSD lunro_window
+
+* supply decoupling, 10 pF each
+xcda VDDA VSSA sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcdd VDDD VSSD sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+.ends lunro_afe

@@ -1,0 +1,35 @@
+* lunro_pair: degenerated pfet_01v8 pair, split cascoded tail, lvt diode loads
+.subckt lunro_pair VFB VREF VBP VBPC EN VNA VNB VDDA VSSA
+
+* tail halves, 10 uA each; long L for matching, weak to moderate inversion for headroom
+xmta ta VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=8 nf=6 ad=17.4 as=17.4 pd=75.8 ps=75.8
+xmtb tb VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=8 nf=6 ad=17.4 as=17.4 pd=75.8 ps=75.8
+* tail cascodes, wide so they sit in weak inversion with 0.1 V across
+xmca sa VBPC ta VDDA sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=75.8 ps=75.8
+xmcb sb VBPC tb VDDA sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=75.8 ps=75.8
+
+* input pair; wide and short to keep |VGS| low at ss_cold, well at the source midpoint
+xm1 da VREF sa well sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=197 ps=197
+xm2 db VFB sb well sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=197 ps=197
+
+* source degeneration, 2 x 21 kOhm; sets Gm_d for two counts a code
+xra sa well VSSA sky130_fd_pr__res_high_po w=1.41 l=91
+xrb well sb VSSA sky130_fd_pr__res_high_po w=1.41 l=91
+
+* diode loads, weak inversion so VN stays below 0.44 V at ff_hot
+xmla da da VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=80 l=4 nf=8 ad=23.2 as=23.2 pd=101 ps=101
+xmlb db db VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=80 l=4 nf=8 ad=23.2 as=23.2 pd=101 ps=101
+* VREF side drives ring A
+ra_out da VNA 1
+rb_out db VNB 1
+
+* power-down clamps on the load gates
+xmia enb EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xmib enb EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xmpa da enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpb db enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* estimated wire loads
+cwa VNA VSSA 20f
+cwb VNB VSSA 20f
+.ends lunro_pair
