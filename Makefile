@@ -28,6 +28,11 @@ signoff: logic
 
 headroom:
 	signoff sim signoff/lunro.toml headroom --corner ss_cold,ff_hot --schematic
+	@for corner in ss_cold ff_hot; do \
+		echo "$$corner: dv_mv vsd_pair_a vsd_pair_b vsd_tail_b casc_margin_a casc_margin_b vna vnb"; \
+		grep -E '^(dv_mv|vsd_pair_a|vsd_pair_b|vsd_tail_b|casc_margin_a|casc_margin_b|vna|vnb) ' \
+			build/signoff/lunro.sim.headroom/spec/headroom/$$corner/run.log | awk '{printf "%s ", $$3} NR % 8 == 0 {print ""}'; \
+	done
 
 clean:
 	rm -rf build

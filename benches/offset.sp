@@ -1,5 +1,20 @@
 lunro offset: ring difference at dV = 0 over the slope from +-15 mV, one mismatch sample
-.include fixture.spice
+.include ../spice/lunro_core.spice
+.include supplies.spice
+
+* pair, rings, restorers and bias; the window does not bear on the offset
+xbias iref en vbp vbpc vbn vdda vssa lunro_bias
+xcore vfb vref vbp vbpc en ra rb vna vnb vdda vssa lunro_core
+xresa ra cka_r vdda vddd vssa vssd lunro_restorer
+xresb rb ckb_r vdda vddd vssa vssd lunro_restorer
+cvbn vbn vssa 50f
+xcdd vdda vssa sky130_fd_pr__cap_mim_m3_1 w=224 l=224
+xcdv vddd vssd sky130_fd_pr__cap_mim_m3_1 w=224 l=224
+vload vload 0 {vddd}
+xbufa cka_r 0 0 vload vload cka sky130_fd_sc_hd__clkbuf_2
+xbufb ckb_r 0 0 vload vload ckb sky130_fd_sc_hd__clkbuf_2
+cbufa cka 0 5f
+cbufb ckb 0 5f
 
 vrail rail 0 {vdd}
 vclk clk_src 0 0

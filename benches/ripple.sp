@@ -21,6 +21,7 @@ set wr_vecnames
 save clk cka ckb valid code0 code1 code2 code3 code4 dv rail
 run
 wrdata lunro.dat v(clk) v(cka) v(ckb) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(dv)
+rusage time
 meas tran rail_pp pp v(rail) from=5u to=8u
 .endc
 .end

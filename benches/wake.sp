@@ -22,5 +22,6 @@ alterparam ten=0.74u
 reset
 tran 0.1n 12.1u 0 0.1n
 wrdata wake_before.dat v(clk) v(cka) v(ckb) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(dv)
+rusage time
 .endc
 .end

@@ -7,7 +7,8 @@ xresa RA CKA VDDA VDDD VSSA VSSD lunro_restorer
 xresb RB CKB VDDA VDDD VSSA VSSD lunro_restorer
 xwin VNA VNB VBN EN WIN_HI WIN_LO VDDA VDDD VSSA VSSD lunro_window
 
-* supply decoupling, 10 pF each
-xcda VDDA VSSA sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xcdd VDDD VSSD sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* supply decoupling, 100 pF each, over the blocks; with 10 pF the package
+* inductance rang at 1.6 GHz on every ring edge
+xcda VDDA VSSA sky130_fd_pr__cap_mim_m3_1 w=224 l=224
+xcdd VDDD VSSD sky130_fd_pr__cap_mim_m3_1 w=224 l=224
 .ends lunro_afe
