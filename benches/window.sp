@@ -1,0 +1,30 @@
+lunro window: both comparators through their trip bands, rising and falling
+.include fixture.spice
+
+vrail rail 0 {vdd}
+vclk clk_src 0 0
+vrst rst_src 0 0
+ven en_src 0 pwl(0 0 50n 0 50.5n {vddd})
+
+* dV in mV, 20 mV/us through +25..+65 mV and back, a fast jump, then -25..-65 mV and back
+vdv dv_mv 0 pwl(0 25 1.5u 25 3.5u 65 5.5u 25 5.7u -25 6.7u -25 8.7u -65 10.7u -25)
+evfb vfb_src vref_src dv_mv 0 1m
+
+.save v(dv_mv) v(win_hi) v(win_lo)
+.tran 0.1n 10.8u 0 0.1n
+
+* trips as the source's dV in mV
+* A missed crossing fails its measure, and the figure that uses it then prints as failed.
+.meas tran high_rise find v(dv_mv) when v(win_hi)={vddd/2} rise=1 td=1.5u
+.meas tran high_fall find v(dv_mv) when v(win_hi)={vddd/2} fall=1 td=1.5u
+.meas tran low_rise find v(dv_mv) when v(win_lo)={vddd/2} rise=1 td=6.7u
+.meas tran low_fall find v(dv_mv) when v(win_lo)={vddd/2} fall=1 td=6.7u
+.meas tran trip_high_mv param='high_rise'
+.meas tran trip_high_mv param='high_fall'
+.meas tran trip_low_mv param='low_rise'
+.meas tran trip_low_mv param='low_fall'
+
+.control
+set num_threads=1
+.endc
+.end
