@@ -434,8 +434,13 @@ def ripple(run, delay, windows, by_index):
 
 # wake
 
-def wake_figures(output_times, codes, valid, enable_time):
-    """Wake time, VALID wake time and bad VALID codes, from the codes put out after EN."""
+def wake_figures(output_times, codes, valid, enable_time, until=None):
+    """Wake time, VALID wake time and bad VALID codes, from the codes put out after EN.
+
+    The final code is always the rounded mean of the last codes of the run. With
+    until, only the codes put out up to that time are judged against it, so one
+    run can hold a second wake-up whose settled codes serve both.
+    """
     output_times = np.asarray(output_times, dtype=float)
     codes = np.asarray(codes, dtype=int)
     valid = np.asarray(valid, dtype=bool)
@@ -448,6 +453,12 @@ def wake_figures(output_times, codes, valid, enable_time):
             f"{settled.sum()} codes put out from {SETTLE_SECONDS * 1e6:g} us after EN, "
             f"expected at least {FINAL_CODES} for the final code")
     final = round_half_away(codes[-FINAL_CODES:].mean())
+
+    if until is not None:
+        judged = output_times <= until
+        if not judged.any():
+            raise MeasureError(f"no code is put out between EN and {until:.6g} s")
+        output_times, codes, valid = output_times[judged], codes[judged], valid[judged]
 
     far = np.abs(codes - final) > 1
     if far[-1]:
@@ -466,16 +477,18 @@ def wake_figures(output_times, codes, valid, enable_time):
     }
 
 
-def wake(run, delay, enable_time):
+def wake(run, delay, enable_time, until=None):
     rises, falls = run.clock()
     codes = read_codes(run, rises, falls, delay, valid=True)
     after = codes["output_time"] > enable_time
+    if until is not None:
+        after &= codes["output_time"] <= until
     for label, key in (("a CODE bit", "clean_code"), ("VALID", "clean_valid")):
         unclean = np.flatnonzero(after & ~codes[key])
         if unclean.size:
             raise MeasureError(f"{run.path}: {label} is not at a clean logic level at {codes['output_time'][unclean[0]] + delay:.6g} s")
     try:
-        figures = wake_figures(codes["output_time"], codes["code"], codes["valid"], enable_time)
+        figures = wake_figures(codes["output_time"], codes["code"], codes["valid"], enable_time, until)
     except MeasureError as error:
         raise MeasureError(f"{run.path}: {error}") from None
 
@@ -530,6 +543,7 @@ def parser():
 
     wake_parser = kinds.add_parser("wake", parents=[common], help="time from EN to settled codes")
     wake_parser.add_argument("--enable", type=spice_number, required=True, metavar="TIME", help="time at which EN rises")
+    wake_parser.add_argument("--until", type=spice_number, metavar="TIME", help="judge only the codes put out up to this time (the final code still comes from the end of the run)")
     return top
 
 
@@ -550,7 +564,7 @@ def main(argv=None):
             windows = {name: getattr(arguments, name) for name in ("reference", "phase0", "phase90")}
             lines = ripple(run, arguments.delay, windows, arguments.by_index)
         else:
-            lines = wake(run, arguments.delay, arguments.enable)
+            lines = wake(run, arguments.delay, arguments.enable, arguments.until)
     except MeasureError as error:
         print(f"lunro_measure {arguments.kind}: error: {error}", file=sys.stderr)
         return 1

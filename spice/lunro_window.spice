@@ -14,11 +14,11 @@ xmdb xb xb VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 nf=6 ad=2.03 as=2.03 pd=16
 xmxa xa xb VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45
 xmxb xb xa VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45
 
-* decision currents, 1.05 times the far diode against 4/11 of the near copy
-* A flag sets at IB/IA = 2/3 + (4/11) (5/9) / 1.05 = 0.859, which is +49 mV at the nominal tail.
-* The kit bins by total W, so every ratioed device has fingers near 2 um and at least 8 um in all.
-xmoh yh xb VDDA VDDA sky130_fd_pr__pfet_01v8 w=12.6 l=1 nf=6 ad=2.131 as=2.131 pd=16.73 ps=16.73
-xmol yl xa VDDA VDDA sky130_fd_pr__pfet_01v8 w=12.6 l=1 nf=6 ad=2.131 as=2.131 pd=16.73 ps=16.73
+* decision currents, the far diode's current against 4/11 of the near copy
+* A flag sets at IB/IA = 2/3 + (4/11) (5/9) = 0.869, which is +46 mV at the nominal tail.
+* Every ratioed device has fingers of 2 um and at least 8 um in all, so no ratio spans two model bins.
+xmoh yh xb VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 nf=6 ad=2.03 as=2.03 pd=16.03 ps=16.03
+xmol yl xa VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 nf=6 ad=2.03 as=2.03 pd=16.03 ps=16.03
 xmsh yh VNA VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45
 xmsl yl VNB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45
 
@@ -58,18 +58,23 @@ xmbln tlb tl VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 
 * gating
 * Both decisions at once is not a valid state, so each flag also needs the other one clear.
+* EN gates directly as well, since ok falls only as fast as the capacitor on s charges.
 xmgh1 nh th VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmgh2 nh tlb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmgh3 nh ok VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmgh4 nh th gh1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmgh5 gh1 tlb gh2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmgh6 gh2 ok VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmgh6 gh2 ok gh3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmgh7 nh EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmgh8 gh3 EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmgl1 nl tl VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmgl2 nl thb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmgl3 nl ok VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmgl4 nl tl gl1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmgl5 gl1 thb gl2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmgl6 gl2 ok VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmgl6 gl2 ok gl3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmgl7 nl EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmgl8 gl3 EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * outputs on the logic supply, each into one kit inverter
 xmwhp WIN_HI nh VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

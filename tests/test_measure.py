@@ -350,6 +350,40 @@ def test_wake_final_is_the_last_sixteen_codes():
     assert figures["wake_us"] == pytest.approx(23.5)
 
 
+def test_wake_until_judges_the_first_wake_up_against_the_final_of_the_run():
+    # first wake-up, power-down codes after until, second wake-up that settles
+    first = [0, 4, 2, 3, 2, 2]
+    down = [0, 0, 0]
+    second = [0, 1, 2] + [2] * 20
+    codes = first + down + second
+    valid = [0, 0, 1, 1, 1, 1] + [0] * 3 + [0, 1, 1] + [1] * 20
+    times = (np.arange(len(codes)) + 1) * 0.5e-6
+    figures = measure.wake_figures(times, codes, valid, 0.26e-6, until=3.1e-6)
+    assert figures["final"] == 2
+    assert figures["wake_us"] == pytest.approx(1.5 - 0.26)
+    assert figures["valid_bad_codes"] == 0
+    assert list(figures["codes"]) == first
+    # the same run judged to the end counts the power-down codes as far off
+    whole = measure.wake_figures(times, codes, valid, 0.26e-6)
+    assert whole["wake_us"] == pytest.approx(5.5 - 0.26)
+
+
+def test_wake_until_before_any_code_fails():
+    times = (np.arange(30) + 1) * 0.5e-6
+    with pytest.raises(measure.MeasureError, match="no code"):
+        measure.wake_figures(times, [2] * 30, [1] * 30, 1.0e-6, until=1.2e-6)
+
+
+def test_wake_until_on_the_command_line(tmp_path, capsys):
+    path = wake_run(tmp_path / "lunro.dat", WAKE_CODES, WAKE_VALID)
+    code, out, err = run_main(["wake", "--file", str(path), "--enable", "1.01u", "--until", "3.3u"], capsys)
+    assert code == 0, err
+    values = figures(out)
+    assert values["valid_bad_codes"] == 2
+    assert comment(out, "# final code") == ["-8"]
+    assert len(comment(out, "# codes after EN")) < len(WAKE_CODES)
+
+
 def test_wake_fails_without_settled_codes(tmp_path, capsys):
     path = wake_run(tmp_path / "lunro.dat", WAKE_CODES, WAKE_VALID, end_sample=20)
     code, _, err = run_main(["wake", "--file", str(path), "--enable", "1.01u"], capsys)
