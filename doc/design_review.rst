@@ -38,9 +38,10 @@ First review (DR1 to DR13)
      - A four-code mean carries up to 0.375 LSB of phase and carry, so a few
        percent of gain error misses the end points.
      - high
-     - Rail-to-rail starved stages, so f follows I / (C VDDA), and the
-       degeneration set from a simulated slope. The extracted trim of R waits
-       for the layout.
+     - Rail-to-rail starved stages, and the degeneration set from a simulated
+       slope (the ring runs as about I^0.63, not I). The extracted trim of R
+       waits for the layout. At ss_cold the ripple bench's reference reads
+       6.56 LSB at +120 mV against 8, so the gain there is about 18 % low.
      - ``convert9`` at tt and ``convert5`` at every corner. The model bench
        that prints KADC per corner is not built yet.
    * - DR4
@@ -99,7 +100,9 @@ First review (DR1 to DR13)
      - The offset budget missed its own target.
      - medium
      - The budget is sigma <= 3.0 mV from the pair's slack.
-     - Bench ``offset`` (30 samples). The 300-sample run is not run yet.
+     - Bench ``offset`` (30 samples): missed at -114 mV (mean -7.8 mV, sigma
+       35 mV), from the rings' small bias devices
+       (``doc/notes/offset-ring-bias.md``). The 300-sample run is not run yet.
    * - DR13
      - A perfect model can still differ from the transistors by 0.75 LSB.
      - medium
@@ -125,13 +128,17 @@ Second review (cases 1 to 4)
      - The ripple runs at two phases 90 degrees apart, zero crossings on the
        CLK edges and then peaks there, and the figure is the worst
        root-sum-square of the two shifts sample by sample.
-     - Bench ``ripple``; ``tests/test_measure.py``.
+     - Bench ``ripple``; ``tests/test_measure.py``. Worst figure 0.093 LSB
+       (ss_cold, schematic).
    * - 2
      - Gain at a fast, low-resistance die at 1.62 V (or the reverse) is far from
        the sign-off corners, which pair supply and resistance favourably.
      - high
-     - Still open. The cross runs are a make target (``make gain-cross``).
-     - ``make gain-cross``, recorded in ``doc/notes/gain-cross.md``.
+     - Still open and listed in ``signoff/pending``. The cross runs are a
+       make target (``make gain-cross``) that has not been run yet. With the
+       gain already about 18 % low at ss_cold, the slow die at 1.98 V is the
+       case to watch.
+     - ``make gain-cross``, not run yet.
    * - 3
      - A code from a half-settled sample can be flagged valid while wake_up
        still passes on the next one.

@@ -45,7 +45,50 @@ rises, so a positive dV speeds ring A, slows ring B and gives a positive code.
 
 ## Results
 
-RESULTS_TABLE
+Every figure here comes from the schematic: no block is drawn yet, so none comes
+from an extracted layout, and the model is not written yet. Run A is `.ci/run`
+in a clean clone of commit 7851898 (`signoff run signoff/lunro.toml`, 2026-12-19).
+Run B is `signoff sim signoff/lunro.toml window --corner tt,ss_cold,ff_hot` on
+the window of commit e3b9b44. Run C is `signoff sim signoff/lunro.toml wake
+--corner tt,ss_cold,ff_hot` and run D `signoff sim signoff/lunro.toml convert5
+--corner ff_hot`, both on commit e3b9b44.
+
+| row | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| code_typical, nine inputs, worst mean error | 1 LSB | 0.25 | | | A |
+| code_corners, five inputs, worst mean error | 1 LSB | 0.25 | 0.50 | 0.50 | A, D |
+| offset, mean and 3 sigma of 30 samples | +-15 mV | -7.8 +- 106 (worst -114) | | | A |
+| supply_ripple, worst shift of the unquantised code | 1 LSB | 0.064 | 0.093 | 0.071 | A |
+| window_high, rising and falling trip | 25 to 65 mV | 52.5, 41.0 | 50.5, 39.6 | 54.8, 42.4 | B |
+| window_low, rising and falling trip | -65 to -25 mV | -52.2, -40.8 | -51.1, -39.1 | -54.8, -42.2 | B |
+| wake_up, worse of the two EN phases | 2 us | 0.76 | 1.24 | 1.26 | C |
+| wake_valid_codes, codes flagged valid but off | 0 | 0 | 0 | 0 | C |
+| startup, tail current ratio | 0.9 to 1.1 | 0.9998 | 0.9987 | 0.9995 | A |
+| active_power | 300 uW | 162.7 | | | A |
+| powerdown_current | 1 uA | 0.0015 | | 0.88 (stretch row, 5 uA) | A |
+
+The nine-input run (A, tt) read these codes, four a level:
+
+| dV (mV) | codes | mean | ideal |
+|---|---|---|---|
+| -240 | -16 -16 -16 -16 | -16.00 | -16 |
+| -180 | -12 -12 -11 -12 | -11.75 | -12 |
+| -120 | -8 -8 -8 -8 | -8.00 | -8 |
+| -60 | -4 -4 -4 -3 | -3.75 | -4 |
+| 0 | 0 0 0 0 | 0.00 | 0 |
+| +60 | 4 4 4 4 | 4.00 | 4 |
+| +120 | 8 8 8 7 | 7.75 | 8 |
+| +180 | 12 12 12 12 | 12.00 | 12 |
+| +225 | 14 15 15 15 | 14.75 | 15 |
+
+The offset row is missed by a wide margin. The rings' frequency follows a few
+small strong-inversion devices, and their mismatch is about ten times the
+budget (`doc/notes/offset-ring-bias.md`). Rows that are not met or not built
+yet are listed in `signoff/pending`, which CI prints.
+
+CI time: run A took about 75 minutes of wall time on 8 cores, with the wake
+bench stopped early and other simulations sharing the machine. Simulation cost
+is recorded in `doc/notes/cost.md`.
 
 ## Layout of the project
 
