@@ -13,12 +13,16 @@ xm1 da VREF sa well sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd
 xm2 db VFB sb well sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=197 ps=197
 
 * source degeneration, 2 x 21 kOhm; sets Gm_d for two counts a code
-xra sa well VSSA sky130_fd_pr__res_high_po w=1.41 l=91
-xrb well sb VSSA sky130_fd_pr__res_high_po w=1.41 l=91
+xra sa well VSSA sky130_fd_pr__res_high_po w=1.41 l=64
+xrb well sb VSSA sky130_fd_pr__res_high_po w=1.41 l=64
 
-* diode loads, weak inversion so VN stays below 0.44 V at ff_hot
-xmla da da VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=80 l=4 nf=8 ad=23.2 as=23.2 pd=101 ps=101
-xmlb db db VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=80 l=4 nf=8 ad=23.2 as=23.2 pd=101 ps=101
+* diode loads over res_high_po, each copied 1:1 by its ring's sink. I R = 0.1 V puts
+* gm R near 2.6, so the loads' thresholds reach the copy a third as strongly, and
+* the wide lvt keeps VN at or below 0.44 V at ff_hot with 14.5 uA in one branch.
+xmla da da las VSSA sky130_fd_pr__nfet_01v8_lvt w=240 l=2 nf=24 ad=34.8 as=34.8 pd=269 ps=269
+xrla las VSSA VSSA sky130_fd_pr__res_high_po w=2.85 l=70
+xmlb db db lbs VSSA sky130_fd_pr__nfet_01v8_lvt w=240 l=2 nf=24 ad=34.8 as=34.8 pd=269 ps=269
+xrlb lbs VSSA VSSA sky130_fd_pr__res_high_po w=2.85 l=70
 * VREF side drives ring A
 ra_out da VNA 1
 rb_out db VNB 1

@@ -1,45 +1,46 @@
-* lunro_ring: five current-starved stages, rail to rail, starved from VN
-.subckt lunro_ring VN EN R VDDA VSSA
+* lunro_ring: five inverters between VDDA and a ground rail VG, starved by one sink
+.subckt lunro_ring VN EN T1 T2 VDDA VSSA
 
-* starve bias: the branch current copied into small strong-inversion diodes,
-* so the starve devices add little node capacitance
-xmcn vp VN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
-xmdp vp vp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcp vs vp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdn vs vs VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=2.08 ps=2.08
+* sink: a degenerated copy of the pair's load, the one matched path of the ring current
+xcopy vg VN src VSSA sky130_fd_pr__nfet_01v8_lvt w=240 l=2 nf=24 ad=34.8 as=34.8 pd=269 ps=269
+xrcopy src VSSA VSSA sky130_fd_pr__res_high_po w=2.85 l=70
 
-* stages; starve devices are twice their diodes, so each edge slews on 2 I
-xs1 n5 n1 vs vp VDDA VSSA lunro_ring_stage
-xs2 n1 n2 vs vp VDDA VSSA lunro_ring_stage
-xs3 n2 n3 vs vp VDDA VSSA lunro_ring_stage
-xs4 n3 n4 vs vp VDDA VSSA lunro_ring_stage
-xs5 n4 n5 vs vp VDDA VSSA lunro_ring_stage
-rtap n5 R 1
+* rail capacitor, 4 pF in four units: a falling edge dumps about 24 fC into VG, and
+* a larger one slows the ring's answer to a change of current (C / g_ring)
+xcg1 vg VDDA sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcg2 vg VDDA sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcg3 vg VDDA sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcg4 vg VDDA sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
-* power-down: every node to a rail, both starve biases off
-xmen enb EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xmep enb EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xmvp vp EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xmvs vs enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xmr1 n1 enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xmr2 n2 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xmr3 n3 enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xmr4 n4 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xmr5 n5 enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* first stage is a NAND with EN, so the ring stops at its rails without a fight
+xp1 n1 n5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp1en n1 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn1 n1 n5 n1s VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn1en n1s EN vg VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs2 n1 n2 vg VDDA VSSA lunro_ring_stage
+xs3 n2 n3 vg VDDA VSSA lunro_ring_stage
+xs4 n3 n4 vg VDDA VSSA lunro_ring_stage
+xs5 n4 n5 vg VDDA VSSA lunro_ring_stage
+rt1 n3 T1 1
+rt2 n4 T2 1
+
+* power-down: VG to VSSA, so the ring wakes at full supply and charges VG up itself
+xmen enb EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmep enb EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmvg vg enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * estimated wire loads
 cw1 n1 VSSA 1f
 cw2 n2 VSSA 1f
 cw3 n3 VSSA 1f
 cw4 n4 VSSA 1f
-cw5 n5 VSSA 2f
+cw5 n5 VSSA 1f
+cwg vg VSSA 10f
 .ends lunro_ring
 
-.subckt lunro_ring_stage IN OUT VNS VP VDDA VSSA
-* switches at the rails and starve devices at the output, so no stored charge
-* reaches OUT faster than the starve current allows
-xmp sp IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmps OUT VP sp VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xmns OUT VNS sn VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=2 ad=0.145 as=0.29 pd=2.08 ps=4.16
-xmn sn IN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.08 ps=2.08
+.subckt lunro_ring_stage IN OUT VG VDDA VSSA
+* 1.8 and 0.9 um2: near 20 fF a node for about 95 MHz at 10 uA, and enough area that the
+* mean threshold of ten devices holds V_ring to 0.15 %
+xmp OUT IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn OUT IN VG VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends lunro_ring_stage
