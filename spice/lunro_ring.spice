@@ -18,11 +18,10 @@ xp1en n1 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 xn1 n1 n5 n1s VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xn1en n1s EN vg VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs2 n1 n2 vg VDDA VSSA lunro_ring_stage
-xs3 n2 n3 vg VDDA VSSA lunro_ring_stage
-xs4 n3 n4 vg VDDA VSSA lunro_ring_stage
-xs5 n4 n5 vg VDDA VSSA lunro_ring_stage
-rt1 n3 T1 1
-rt2 n4 T2 1
+* the restorer's taps are the outputs of stages 3 and 4
+xs3 n2 T1 vg VDDA VSSA lunro_ring_stage
+xs4 T1 T2 vg VDDA VSSA lunro_ring_stage
+xs5 T2 n5 vg VDDA VSSA lunro_ring_stage
 
 * power-down: VG to VSSA, so the ring wakes at full supply and charges VG up itself
 xmen enb EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -32,14 +31,14 @@ xmvg vg enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * estimated wire loads
 cw1 n1 VSSA 1f
 cw2 n2 VSSA 1f
-cw3 n3 VSSA 1f
-cw4 n4 VSSA 1f
+cw3 T1 VSSA 1f
+cw4 T2 VSSA 1f
 cw5 n5 VSSA 1f
 cwg vg VSSA 10f
 .ends lunro_ring
 
 .subckt lunro_ring_stage IN OUT VG VDDA VSSA
-* 1.8 and 0.9 um2: near 20 fF a node for about 95 MHz at 10 uA, and enough area that the
+* 1.8 and 0.9 um2: near 20 fF a node for about 88 MHz at 10 uA, and enough area that the
 * mean threshold of ten devices holds V_ring to 0.15 %
 xmp OUT IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmn OUT IN VG VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
