@@ -5,6 +5,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/logic.mk
+include mk/layout.mk
+include mk/study.mk
+include mk/window.mk
 
 .PHONY: all sim test unit signoff headroom clean
 
@@ -15,12 +18,12 @@ sim: logic
 	signoff sim signoff/lunro.toml convert9 --corner tt
 	@grep -h '^# level_mv' build/signoff/lunro.sim.convert9/spec/convert9/tt/post.log
 
-test: logic unit signoff
+test: logic layout unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: logic
+signoff: logic layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

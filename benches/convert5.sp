@@ -8,11 +8,11 @@ ven en_src 0 pwl(0 0 20n 0 20.5n {vddd})
 vrst rst_src 0 pwl(0 0 100n 0 100.5n {vddd})
 
 * input steps 100 ns before a CLK rise, one level every five samples
-vdv dv 0 pwl(0u 0 2.65u 0 2.651u -0.030 5.15u -0.030 5.151u -0.015 7.65u -0.015 7.651u 0
-+ 10.15u 0 10.151u 0.015 12.65u 0.015 12.651u 0.030)
+vdv dv 0 pwl(0u 0 1.15u 0 1.151u -0.030 3.65u -0.030 3.651u -0.015 6.15u -0.015 6.151u 0
++ 8.65u 0 8.651u 0.015 11.15u 0.015 11.151u 0.030)
 evfb vfb_src vref_src dv 0 1
 
-.tran 0.1n 15.1u 0 0.1n
+.tran 0.1n 13.6u 0 0.1n
 .control
 set num_threads=1
 set wr_singlescale

@@ -8,12 +8,12 @@ ven en_src 0 pwl(0 0 20n 0 20.5n {vddd})
 vrst rst_src 0 pwl(0 0 100n 0 100.5n {vddd})
 
 * input steps 100 ns before a CLK rise, one level every five samples
-vdv dv 0 pwl(0u 0 2.65u 0 2.651u -0.240 5.15u -0.240 5.151u -0.180 7.65u -0.180 7.651u -0.120
-+ 10.15u -0.120 10.151u -0.060 12.65u -0.060 12.651u 0 15.15u 0 15.151u 0.060 17.65u 0.060
-+ 17.651u 0.120 20.15u 0.120 20.151u 0.180 22.65u 0.180 22.651u 0.225)
+vdv dv 0 pwl(0u 0 1.15u 0 1.151u -0.240 3.65u -0.240 3.651u -0.180 6.15u -0.180 6.151u -0.120
++ 8.65u -0.120 8.651u -0.060 11.15u -0.060 11.151u 0 13.65u 0 13.651u 0.060 16.15u 0.060
++ 16.151u 0.120 18.65u 0.120 18.651u 0.180 21.15u 0.180 21.151u 0.225)
 evfb vfb_src vref_src dv 0 1
 
-.tran 0.1n 25.1u 0 0.1n
+.tran 0.1n 23.6u 0 0.1n
 .control
 set num_threads=1
 set wr_singlescale

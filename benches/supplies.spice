@@ -17,8 +17,10 @@ rref vref_src vref 1k
 rfb vfb_src vfb 20k
 
 * IREF from a pmos mirror on its own supply; it saturates when the macro opens the path
+* A deck that sets iref_start after this file gets no IREF until then.
+.param iref_start=0
 viref_sup iref_sup 0 {vdd}
-iiref_set iref_d 0 10u
+iiref_set iref_d 0 pwl(0 {iref_start > 0 ? 0 : 10u} {iref_start + 1n} {iref_start > 0 ? 0 : 10u} {iref_start + 3n} 10u)
 xmir_d iref_d iref_d iref_sup iref_sup sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.3 as=2.3 pd=16.6 ps=16.6
 xmir_o iref iref_d iref_sup iref_sup sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.3 as=2.3 pd=16.6 ps=16.6
 

@@ -7,18 +7,22 @@ vrst rst_src 0 0
 ven en_src 0 pwl(0 0 50n 0 50.5n {vddd})
 
 * dV in mV, 20 mV/us through +25..+65 mV and back, a fast jump, then -25..-65 mV and back
-vdv dv_mv 0 pwl(0 25 1.5u 25 3.5u 65 5.5u 25 5.7u -25 6.7u -25 8.7u -65 10.7u -25)
+* The window settles within about 0.9 us at ss_cold. A hold of 0.4 us after the jump keeps
+* the low trips within 0.4 mV of those after a 1 us hold (without the rings, ss_cold).
+vdv dv_mv 0 pwl(0 25 1u 25 3u 65 5u 25 5.1u -25 5.5u -25 7.5u -65 9.5u -25)
 evfb vfb_src vref_src dv_mv 0 1m
 
 .save v(dv_mv) v(win_hi) v(win_lo)
-.tran 0.1n 10.8u 0 0.1n
+* At 0.05 ns the trips read about 1.5 mV further from 45 mV (tt), as a bench without the rings
+* does at any step; the 0.1 ns step of the other benches is kept for its cost.
+.tran 0.1n 9.5u 0 0.1n
 
 * trips as the source's dV in mV
 * A missed crossing fails its measure, and the figure that uses it then prints as failed.
-.meas tran high_rise find v(dv_mv) when v(win_hi)={vddd/2} rise=1 td=1.5u
-.meas tran high_fall find v(dv_mv) when v(win_hi)={vddd/2} fall=1 td=1.5u
-.meas tran low_rise find v(dv_mv) when v(win_lo)={vddd/2} rise=1 td=6.7u
-.meas tran low_fall find v(dv_mv) when v(win_lo)={vddd/2} fall=1 td=6.7u
+.meas tran high_rise find v(dv_mv) when v(win_hi)={vddd/2} rise=1 td=1u
+.meas tran high_fall find v(dv_mv) when v(win_hi)={vddd/2} fall=1 td=1u
+.meas tran low_rise find v(dv_mv) when v(win_lo)={vddd/2} rise=1 td=5.5u
+.meas tran low_fall find v(dv_mv) when v(win_lo)={vddd/2} fall=1 td=5.5u
 .meas tran trip_high_mv param='high_rise'
 .meas tran trip_high_mv param='high_fall'
 .meas tran trip_low_mv param='low_rise'

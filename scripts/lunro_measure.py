@@ -17,6 +17,12 @@ CODE_BITS = 5
 CODES_PER_LEVEL = 4
 FINAL_CODES = 16
 SETTLE_SECONDS = 3e-6
+MIN_POWERDOWN_SECONDS = 2e-6
+
+# Each ring within a quarter LSB of its final count: one LSB is two counts of
+# the difference, so half a count a ring.
+RING_TOLERANCE_COUNTS = 0.5
+WAKE_MARGIN_PERIODS = 2.5
 
 # A digital column whose peak stays below this never went high.
 MIN_HIGH_VOLTS = 0.5
@@ -28,6 +34,7 @@ CLEAN_HIGH = 0.7
 
 COLUMNS = {
     "clk": "v(clk)",
+    "en": "v(en)",
     "cka": "v(cka)",
     "ckb": "v(ckb)",
     "valid": "v(valid)",
@@ -325,15 +332,19 @@ def convert_levels(levels, flat, flat_volts):
     return steps
 
 
-def convert(run, delay, require_valid, flat_volts, expected_levels):
-    rises, falls = run.clock()
-    dv = run.column("dv")
-    levels, flat = sample_levels(run.time, dv, rises, flat_volts)
+def input_steps(run, rises, flat_volts, expected_levels):
+    levels, flat = sample_levels(run.time, run.column("dv"), rises, flat_volts)
     steps = convert_levels(levels, flat, flat_volts)
     if not steps:
         raise MeasureError(f"{run.path}: no input step inside a sample, so no level to convert")
     if expected_levels is not None and len(steps) != expected_levels:
         raise MeasureError(f"{run.path}: {len(steps)} input levels, expected {expected_levels}")
+    return levels, steps
+
+
+def convert(run, delay, require_valid, flat_volts, expected_levels):
+    rises, falls = run.clock()
+    levels, steps = input_steps(run, rises, flat_volts, expected_levels)
 
     codes = read_codes(run, rises, falls, delay, valid=require_valid)
     by_sample = {sample: index for index, sample in enumerate(codes["sample"])}
@@ -360,6 +371,32 @@ def convert(run, delay, require_valid, flat_volts, expected_levels):
         worst = max(worst, abs(mean - ideal))
         shown = " ".join(str(value) for value in values)
         lines.append(f"# level_mv = {round(level_volts * 1e3, 2):g} codes = {shown} mean = {mean:.2f} ideal = {ideal}")
+
+    lines.append(f"code_error_lsb = {worst:.3f}")
+    return lines
+
+
+def edge_codes(run, flat_volts, expected_levels):
+    """Mean unquantised code of the four samples after each input step, from the ring edges alone."""
+    rises, _ = run.clock()
+    levels, steps = input_steps(run, rises, flat_volts, expected_levels)
+    edges_a, edges_b = run.ring("cka"), run.ring("ckb")
+
+    lines, worst = [], 0.0
+    for dropped, used in steps:
+        level_volts = float(np.mean(levels[used])) if used else float(levels[dropped])
+        where = f"level {level_volts * 1e3:g} mV after the step in sample {dropped}"
+        if len(used) < CODES_PER_LEVEL:
+            raise MeasureError(f"{run.path}: {where} has {len(used)} whole samples, expected {CODES_PER_LEVEL}")
+        try:
+            codes = unquantised_codes(rises[used[0]:used[-1] + 2], edges_a, edges_b)
+        except MeasureError as error:
+            raise MeasureError(f"{run.path}: {where}: {error}") from None
+        ideal = ideal_code(level_volts)
+        mean = float(codes.mean())
+        worst = max(worst, abs(mean - ideal))
+        shown = " ".join(f"{value:+.3f}" for value in codes)
+        lines.append(f"# level_mv = {round(level_volts * 1e3, 2):g} unquantised = {shown} mean = {mean:.3f} ideal = {ideal}")
 
     lines.append(f"code_error_lsb = {worst:.3f}")
     return lines
@@ -434,31 +471,57 @@ def ripple(run, delay, windows, by_index):
 
 # wake
 
-def wake_figures(output_times, codes, valid, enable_time, until=None):
-    """Wake time, VALID wake time and bad VALID codes, from the codes put out after EN.
+def enable_phases(run, min_powerdown, expected=None):
+    """Each EN high interval as (enable, until), until None for one that lasts to the end.
 
-    The final code is always the rounded mean of the last codes of the run. With
-    until, only the codes put out up to that time are judged against it, so one
-    run can hold a second wake-up whose settled codes serve both.
+    A wake-up must start from a settled power-down: the operating point at the
+    start of the run, or EN low for at least min_powerdown.
     """
+    name = run.names["en"]
+    high = run.high("en")
+    if run.column("en")[0] > high / 2:
+        raise MeasureError(f"{run.path}: {name} is high at the start of the run, so the first wake-up is not from power-down")
+    rises, falls = run.edges("en", rising=True), run.edges("en", rising=False)
+    if rises.size == 0:
+        raise MeasureError(f"{run.path}: {name} never rises, so the run holds no wake-up")
+
+    phases = []
+    for enable in rises:
+        before, after = falls[falls < enable], falls[falls > enable]
+        if before.size and enable - before[-1] < min_powerdown:
+            raise MeasureError(
+                f"{run.path}: {name} rises at {enable:.6g} s after {(enable - before[-1]) * 1e6:.4g} us of power-down, "
+                f"at least {min_powerdown * 1e6:g} us are needed for a settled power-down")
+        phases.append((float(enable), float(after[0]) if after.size else None))
+    if expected is not None and len(phases) != expected:
+        raise MeasureError(f"{run.path}: {len(phases)} wake-ups, expected {expected}")
+    return phases
+
+
+def final_code(output_times, codes, enable_time):
+    """Rounded mean of the last codes of a wake-up that runs to the end."""
     output_times = np.asarray(output_times, dtype=float)
     codes = np.asarray(codes, dtype=int)
-    valid = np.asarray(valid, dtype=bool)
-    after = output_times > enable_time
-    output_times, codes, valid = output_times[after], codes[after], valid[after]
-
     settled = output_times >= enable_time + SETTLE_SECONDS
     if settled.sum() < FINAL_CODES:
         raise MeasureError(
             f"{settled.sum()} codes put out from {SETTLE_SECONDS * 1e6:g} us after EN, "
             f"expected at least {FINAL_CODES} for the final code")
-    final = round_half_away(codes[-FINAL_CODES:].mean())
+    return round_half_away(codes[settled][-FINAL_CODES:].mean())
 
+
+def wake_figures(output_times, codes, valid, enable_time, final, until=None):
+    """Wake time, VALID wake time and bad VALID codes of one wake-up, against the final code."""
+    output_times = np.asarray(output_times, dtype=float)
+    codes = np.asarray(codes, dtype=int)
+    valid = np.asarray(valid, dtype=bool)
+    judged = output_times > enable_time
     if until is not None:
-        judged = output_times <= until
-        if not judged.any():
-            raise MeasureError(f"no code is put out between EN and {until:.6g} s")
-        output_times, codes, valid = output_times[judged], codes[judged], valid[judged]
+        judged &= output_times <= until
+    if not judged.any():
+        end = "the end" if until is None else f"{until:.6g} s"
+        raise MeasureError(f"no code is put out between EN at {enable_time:.6g} s and {end}")
+    output_times, codes, valid = output_times[judged], codes[judged], valid[judged]
 
     far = np.abs(codes - final) > 1
     if far[-1]:
@@ -468,7 +531,6 @@ def wake_figures(output_times, codes, valid, enable_time, until=None):
         raise MeasureError("VALID is never high on a code after EN")
 
     return {
-        "final": final,
         "wake_us": (output_times[first_settled] - enable_time) * 1e6,
         "valid_wake_us": (output_times[np.argmax(valid)] - enable_time) * 1e6,
         "valid_bad_codes": int(np.sum(valid & far)),
@@ -477,29 +539,148 @@ def wake_figures(output_times, codes, valid, enable_time, until=None):
     }
 
 
-def wake(run, delay, enable_time, until=None):
+def final_count(edges, start, period):
+    """Mean ring count per period from start to the last edge of the run."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[edges >= start]
+    if inside.size < 2 or inside[-1] - inside[0] < period:
+        raise MeasureError(f"{inside.size} ring edges from {start:.6g} s to the end, too few for the final count")
+    return (inside.size - 1) * period / (inside[-1] - inside[0])
+
+
+def sliding_counts(edges, start, stop, period):
+    """Ring count over [t, t + period] from interpolated edges, at every t where its slope changes.
+
+    The phase is linear between edges, so the count is linear between these
+    times and its extremes lie on them. Windows start at the first edge after
+    start and end by the last edge before stop.
+    """
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges > start) & (edges <= stop)]
+    if inside.size < 2 or inside[-1] - inside[0] < period:
+        raise MeasureError(
+            f"{inside.size} ring edges from {start:.6g} s to {stop:.6g} s, "
+            f"a sliding count needs edges over at least {period * 1e9:g} ns")
+    first, last = inside[0], inside[-1] - period
+    times = np.concatenate((inside, inside - period))
+    times = np.unique(times[(times >= first) & (times <= last)])
+    number = np.arange(inside.size, dtype=float)
+    counts = np.interp(times + period, inside, number) - np.interp(times, inside, number)
+    return times, counts
+
+
+def settle_time(edges, enable_time, stop, period, final, tolerance=RING_TOLERANCE_COUNTS):
+    """Time from EN after which every sliding count stays within tolerance of final."""
+    times, counts = sliding_counts(edges, enable_time, stop, period)
+    off = np.abs(counts - final) > tolerance
+    if off[-1]:
+        raise MeasureError(
+            f"the count per sample is {counts[-1]:.3f} at {times[-1]:.6g} s, "
+            f"still more than {tolerance:g} from the final {final:.3f}")
+    if not off.any():
+        return times[0] - enable_time, counts
+
+    k = int(np.flatnonzero(off)[-1])
+    target = final + math.copysign(tolerance, counts[k] - final)
+    fraction = (target - counts[k]) / (counts[k + 1] - counts[k])
+    return times[k] + fraction * (times[k + 1] - times[k]) - enable_time, counts
+
+
+def sample_counts(edges, rises, start, stop):
+    """A ring's count over each CLK sample that lies wholly between its edges from start to stop."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges > start) & (edges <= stop)]
+    if inside.size < 2:
+        return np.empty(0)
+    bounds = rises[(rises >= inside[0]) & (rises <= inside[-1])]
+    if bounds.size < 2:
+        return np.empty(0)
+    return np.diff(ring_phase(inside, bounds))
+
+
+def clock_phase_text(enable_time, rises):
+    before, after = rises[rises <= enable_time], rises[rises > enable_time]
+    if before.size and (not after.size or enable_time - before[-1] <= after[0] - enable_time):
+        return f"{(enable_time - before[-1]) * 1e9:.1f} ns after a CLK rise"
+    if after.size:
+        return f"{(after[0] - enable_time) * 1e9:.1f} ns before a CLK rise"
+    return "with no CLK rise near"
+
+
+def wake(run, delay, min_powerdown, expected_phases=None):
     rises, falls = run.clock()
+    period = float(np.median(np.diff(rises)))
     codes = read_codes(run, rises, falls, delay, valid=True)
-    after = codes["output_time"] > enable_time
-    if until is not None:
-        after &= codes["output_time"] <= until
+    phases = enable_phases(run, min_powerdown, expected_phases)
+
+    output_times = codes["output_time"]
+    judged = np.zeros(output_times.size, dtype=bool)
+    for enable, until in phases:
+        judged |= (output_times > enable) & (output_times <= (until if until is not None else np.inf))
     for label, key in (("a CODE bit", "clean_code"), ("VALID", "clean_valid")):
-        unclean = np.flatnonzero(after & ~codes[key])
+        unclean = np.flatnonzero(judged & ~codes[key])
         if unclean.size:
-            raise MeasureError(f"{run.path}: {label} is not at a clean logic level at {codes['output_time'][unclean[0]] + delay:.6g} s")
+            raise MeasureError(f"{run.path}: {label} is not at a clean logic level at {output_times[unclean[0]] + delay:.6g} s")
+
+    # final code and counts, from the end of the last wake-up
+    last_enable, last_until = phases[-1]
+    if last_until is not None:
+        raise MeasureError(f"{run.path}: {run.names['en']} falls at {last_until:.6g} s, so no wake-up runs to the end for the final code")
+    rings = {"A": run.ring("cka"), "B": run.ring("ckb")}
     try:
-        figures = wake_figures(codes["output_time"], codes["code"], codes["valid"], enable_time, until)
+        final = final_code(output_times, codes["code"], last_enable)
     except MeasureError as error:
         raise MeasureError(f"{run.path}: {error}") from None
+    finals = {}
+    for ring, edges in rings.items():
+        try:
+            finals[ring] = final_count(edges, last_enable + SETTLE_SECONDS, period)
+        except MeasureError as error:
+            raise MeasureError(f"{run.path}: ring {ring}: {error}") from None
 
-    return [
-        "# codes after EN " + " ".join(str(code) for code in figures["codes"]),
-        "# valid after EN " + " ".join(str(int(flag)) for flag in figures["valid"]),
-        f"# final code {figures['final']}",
-        f"wake_us = {figures['wake_us']:.4f}",
-        f"valid_wake_us = {figures['valid_wake_us']:.4f}",
-        f"valid_bad_codes = {figures['valid_bad_codes']}",
-    ]
+    lines = [f"# final code {final}, final count per sample A {finals['A']:.3f} B {finals['B']:.3f}"]
+    wake_times, settle_times, valid_times, bad_codes = [], [], [], 0
+    for number, (enable, until) in enumerate(phases, start=1):
+        stop = until if until is not None else run.time[-1]
+        where = f"{run.path}: wake-up {number} at {enable:.6g} s"
+        try:
+            figures = wake_figures(output_times, codes["code"], codes["valid"], enable, final, until)
+        except MeasureError as error:
+            raise MeasureError(f"{where}: {error}") from None
+        settled = {}
+        for ring, edges in rings.items():
+            try:
+                settled[ring], _ = settle_time(edges, enable, stop, period, finals[ring])
+            except MeasureError as error:
+                raise MeasureError(f"{where}, ring {ring}: {error}") from None
+
+        settle = max(settled.values())
+        wake_times.append(figures["wake_us"])
+        settle_times.append(settle * 1e6)
+        valid_times.append(figures["valid_wake_us"])
+        bad_codes += figures["valid_bad_codes"]
+
+        lines.append(f"# wake-up {number}: EN at {enable * 1e6:.4f} us, {clock_phase_text(enable, rises)}, "
+                     f"judged to {stop * 1e6:.4f} us")
+        lines.append(f"# wake-up {number} codes " + " ".join(str(code) for code in figures["codes"]))
+        lines.append(f"# wake-up {number} valid " + " ".join(str(int(flag)) for flag in figures["valid"]))
+        for ring, edges in rings.items():
+            counts = sample_counts(edges, rises, enable, stop)
+            lines.append(f"# wake-up {number} ring {ring} counts per sample " + " ".join(f"{count:.2f}" for count in counts))
+            lines.append(f"# wake-up {number} ring {ring} settles {settled[ring] * 1e6:.4f} us after EN")
+        lines.append(f"wake{number}_us = {figures['wake_us']:.4f}")
+        lines.append(f"settle{number}_us = {settle * 1e6:.4f}")
+        lines.append(f"valid_wake{number}_us = {figures['valid_wake_us']:.4f}")
+
+    # A code after EN at any other phase to CLK waits at most for the next CLK
+    # rise, one sample and half a period to the output edge.
+    bound = max(settle_times) + WAKE_MARGIN_PERIODS * period * 1e6
+    lines.append(f"# worst settling plus {WAKE_MARGIN_PERIODS * period * 1e6:g} us: {bound:.4f} us")
+    lines.append(f"settle_us = {max(settle_times):.4f}")
+    lines.append(f"wake_us = {max(max(wake_times), bound):.4f}")
+    lines.append(f"valid_wake_us = {max(valid_times):.4f}")
+    lines.append(f"valid_bad_codes = {bad_codes}")
+    return lines
 
 
 # command line
@@ -526,7 +707,7 @@ def parser():
     common.add_argument("--file", help="waveform table (default $SIGNOFF_DIR/lunro.dat)")
     common.add_argument("--threshold", type=spice_number, help="logic threshold in volts for every digital column (default half of each one's high level)")
     common.add_argument("--delay", type=spice_number, default=50e-9, help="read CODE and VALID this long after the CLK falling edge (default 50n)")
-    common.add_argument("--column", type=column_name, action="append", default=[], metavar="KEY=NAME", help="column name for clk, cka, ckb, valid, code0 to code4 or dv")
+    common.add_argument("--column", type=column_name, action="append", default=[], metavar="KEY=NAME", help="column name for clk, en, cka, ckb, valid, code0 to code4 or dv")
 
     top = argparse.ArgumentParser(prog="lunro_measure.py", description="Figures of a lunro bench run.")
     kinds = top.add_subparsers(dest="kind", required=True)
@@ -536,14 +717,18 @@ def parser():
     convert_parser.add_argument("--levels", type=int, help="fail unless the run holds exactly this many input levels")
     convert_parser.add_argument("--flat", type=spice_number, default=1e-4, help="input change in volts that counts as a step (default 0.1m)")
 
+    edges_parser = kinds.add_parser("edges", parents=[common], help="mean unquantised code of four samples at each input level, from ring edges")
+    edges_parser.add_argument("--levels", type=int, help="fail unless the run holds exactly this many input levels")
+    edges_parser.add_argument("--flat", type=spice_number, default=1e-4, help="input change in volts that counts as a step (default 0.1m)")
+
     ripple_parser = kinds.add_parser("ripple", parents=[common], help="worst shift of the unquantised code under supply ripple")
     for name in ("reference", "phase0", "phase90"):
         ripple_parser.add_argument(f"--{name}", type=spice_number, nargs=2, required=True, metavar=("START", "STOP"))
     ripple_parser.add_argument("--by-index", action="store_true", help="read each pair as the first and last sample index")
 
-    wake_parser = kinds.add_parser("wake", parents=[common], help="time from EN to settled codes")
-    wake_parser.add_argument("--enable", type=spice_number, required=True, metavar="TIME", help="time at which EN rises")
-    wake_parser.add_argument("--until", type=spice_number, metavar="TIME", help="judge only the codes put out up to this time (the final code still comes from the end of the run)")
+    wake_parser = kinds.add_parser("wake", parents=[common], help="time from each EN rise to settled codes and ring counts")
+    wake_parser.add_argument("--phases", type=int, help="fail unless EN rises exactly this many times")
+    wake_parser.add_argument("--min-powerdown", type=spice_number, default=MIN_POWERDOWN_SECONDS, metavar="TIME", help="shortest power-down before a later wake-up (default 2u)")
     return top
 
 
@@ -560,11 +745,13 @@ def main(argv=None):
 
         if arguments.kind == "convert":
             lines = convert(run, arguments.delay, arguments.require_valid, arguments.flat, arguments.levels)
+        elif arguments.kind == "edges":
+            lines = edge_codes(run, arguments.flat, arguments.levels)
         elif arguments.kind == "ripple":
             windows = {name: getattr(arguments, name) for name in ("reference", "phase0", "phase90")}
             lines = ripple(run, arguments.delay, windows, arguments.by_index)
         else:
-            lines = wake(run, arguments.delay, arguments.enable, arguments.until)
+            lines = wake(run, arguments.delay, arguments.min_powerdown, arguments.phases)
     except MeasureError as error:
         print(f"lunro_measure {arguments.kind}: error: {error}", file=sys.stderr)
         return 1

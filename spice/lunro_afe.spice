@@ -1,5 +1,6 @@
 * lunro_afe: every analog block of the macro
 .include lunro_core.spice
+.include lunro_decap.spice
 .subckt lunro_afe VFB VREF IREF EN CKA CKB WIN_HI WIN_LO VDDA VDDD VSSA VSSD
 xbias IREF EN VBP VBPC VBN VDDA VSSA lunro_bias
 xcore VFB VREF VBP VBPC EN TA1 TA2 TB1 TB2 VNA VNB VDDA VSSA lunro_core
@@ -9,9 +10,3 @@ xwin VNA VNB VBN EN WIN_HI WIN_LO VDDA VDDD VSSA VSSD lunro_window
 xdecap VDDA VDDD VSSA VSSD lunro_decap
 .ends lunro_afe
 
-* supply decoupling, 100 pF each, over the blocks; with 10 pF the package
-* inductance rang at 1.6 GHz on every ring edge
-.subckt lunro_decap VDDA VDDD VSSA VSSD
-xcda VDDA VSSA sky130_fd_pr__cap_mim_m3_1 w=224 l=224
-xcdd VDDD VSSD sky130_fd_pr__cap_mim_m3_1 w=224 l=224
-.ends lunro_decap

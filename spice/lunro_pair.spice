@@ -12,9 +12,9 @@ xmcb sb VBPC tb VDDA sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=75
 xm1 VNA VREF sa well sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=197 ps=197
 xm2 VNB VFB sb well sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=197 ps=197
 
-* source degeneration, 2 x 15 kOhm, set from the simulated slope for two counts a code
-xra sa well VSSA sky130_fd_pr__res_high_po w=1.41 l=64
-xrb well sb VSSA sky130_fd_pr__res_high_po w=1.41 l=64
+* source degeneration, 2 x 16 kOhm, trimmed once on the extracted slope for two counts a code
+xra sa well VSSA sky130_fd_pr__res_high_po w=1.41 l=68
+xrb well sb VSSA sky130_fd_pr__res_high_po w=1.41 l=68
 
 * diode loads over res_high_po, each copied 1:1 by its ring's sink. I R = 0.1 V puts
 * gm R near 2.6, so the loads' thresholds reach the copy a third as strongly, and
@@ -32,8 +32,4 @@ xmpb VNB enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * hold the tail mid nodes at VDDA in power-down, where mirror and cascode are both off
 xmha ta EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xmhb tb EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-
-* estimated wire loads
-cwa VNA VSSA 20f
-cwb VNB VSSA 20f
 .ends lunro_pair

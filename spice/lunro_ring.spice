@@ -1,16 +1,19 @@
 * lunro_ring: five inverters between VDDA and a ground rail VG, starved by one sink
 .subckt lunro_ring VN EN T1 T2 VDDA VSSA
 
-* sink: a degenerated copy of the pair's load, the one matched path of the ring current
-xcopy vg VN src VSSA sky130_fd_pr__nfet_01v8_lvt w=240 l=2 nf=24 ad=34.8 as=34.8 pd=269 ps=269
-xrcopy src VSSA VSSA sky130_fd_pr__res_high_po w=2.85 l=70
+* sink: a degenerated copy of the pair's load at twice its current, the one matched path
+* of the ring current; two load units side by side
+xcopy vg VN src VSSA sky130_fd_pr__nfet_01v8_lvt w=480 l=2 nf=48 ad=69.6 as=69.6 pd=537 ps=537
+xrcopy1 src VSSA VSSA sky130_fd_pr__res_high_po w=2.85 l=70
+xrcopy2 src VSSA VSSA sky130_fd_pr__res_high_po w=2.85 l=70
 
-* rail capacitor, 4 pF in four units: a falling edge dumps about 24 fC into VG, and
-* a larger one slows the ring's answer to a change of current (C / g_ring)
-xcg1 vg VDDA sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xcg2 vg VDDA sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xcg3 vg VDDA sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xcg4 vg VDDA sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* rail capacitor, about 7.5 pF in four units. A falling edge dumps about 45 fC into VG,
+* which this holds under 5 mV at ss_cold, and a larger one slows the ring's answer to a
+* change of current (C_VG / g_ring, about 0.13 us at tt).
+xcg1 vg VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcg2 vg VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcg3 vg VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcg4 vg VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * first stage is a NAND with EN, so the ring stops at its rails without a fight
 xp1 n1 n5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -27,19 +30,11 @@ xs5 T2 n5 vg VDDA VSSA lunro_ring_stage
 xmen enb EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmep enb EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmvg vg enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* estimated wire loads
-cw1 n1 VSSA 1f
-cw2 n2 VSSA 1f
-cw3 T1 VSSA 1f
-cw4 T2 VSSA 1f
-cw5 n5 VSSA 1f
-cwg vg VSSA 10f
 .ends lunro_ring
 
 .subckt lunro_ring_stage IN OUT VG VDDA VSSA
-* 1.8 and 0.9 um2: near 20 fF a node for about 88 MHz at 10 uA, and enough area that the
-* mean threshold of ten devices holds V_ring to 0.15 %
+* 1.8 and 0.9 um2: near 20 fF a node, plus about 10 fF of drawn wiring, for 90 MHz at 20 uA,
+* and enough area that the mean threshold of ten devices holds V_ring to 0.15 %
 xmp OUT IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmn OUT IN VG VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends lunro_ring_stage

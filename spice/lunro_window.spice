@@ -2,36 +2,57 @@
 .subckt lunro_window VNA VNB VBN EN WIN_HI WIN_LO VDDA VDDD VSSA VSSD
 * VBN is not used. Every current here is a ratio of IA and IB, so the trips follow the tail.
 
-* branch copies, 11/40 of the loads at the loads' L so that the ratio holds in weak inversion
-xmca xa VNA VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=22 l=4 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
-xmcb xb VNB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=22 l=4 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
+* branch copies, a quarter of a load each: six of its 10 um fingers at its L over four of
+* its resistors in series, so that the ratio holds at every corner
+xmca xa VNA sca VSSA sky130_fd_pr__nfet_01v8_lvt w=60 l=2 nf=6 ad=8.7 as=8.7 pd=67.3 ps=67.3
+xrca1 sca ca1 VSSA sky130_fd_pr__res_high_po w=2.85 l=70
+xrca2 ca1 ca2 VSSA sky130_fd_pr__res_high_po w=2.85 l=70
+xrca3 ca2 ca3 VSSA sky130_fd_pr__res_high_po w=2.85 l=70
+xrca4 ca3 VSSA VSSA sky130_fd_pr__res_high_po w=2.85 l=70
+xmcb xb VNB scb VSSA sky130_fd_pr__nfet_01v8_lvt w=60 l=2 nf=6 ad=8.7 as=8.7 pd=67.3 ps=67.3
+xrcb1 scb cb1 VSSA sky130_fd_pr__res_high_po w=2.85 l=70
+xrcb2 cb1 cb2 VSSA sky130_fd_pr__res_high_po w=2.85 l=70
+xrcb3 cb2 cb3 VSSA sky130_fd_pr__res_high_po w=2.85 l=70
+xrcb4 cb3 VSSA VSSA sky130_fd_pr__res_high_po w=2.85 l=70
 
-* diode loads with cross-coupled loads at 2/3 of their width
-* Taking 2/3 of the other branch away triples the imbalance. A larger share slows xa and xb
-* too much at a low tail, and L = 1 keeps their gate area small for the same reason.
-xmda xa xa VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 nf=6 ad=2.03 as=2.03 pd=16.03 ps=16.03
-xmdb xb xb VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 nf=6 ad=2.03 as=2.03 pd=16.03 ps=16.03
-xmxa xa xb VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45
-xmxb xb xa VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45
+* diode loads with cross-coupled loads at 5/7 of their width
+* Taking 5/7 of the other branch away multiplies the imbalance by 3.5. The trip moves 2 to 3 mV
+* for each mV of threshold in these pfets, so they are long 1 um fingers in moderate inversion.
+* Against L = 1 this halves the trip's sigma and adds about 2 mV of lag each way at 20 mV/us.
+xmda xa xa VDDA VDDA sky130_fd_pr__pfet_01v8 w=7 l=4 nf=7 ad=1.16 as=1.16 pd=12.64 ps=12.64
+xmdb xb xb VDDA VDDA sky130_fd_pr__pfet_01v8 w=7 l=4 nf=7 ad=1.16 as=1.16 pd=12.64 ps=12.64
+xmxa xa xb VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=4 nf=5 ad=0.87 as=0.87 pd=9.48 ps=9.48
+xmxb xb xa VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=4 nf=5 ad=0.87 as=0.87 pd=9.48 ps=9.48
 
-* decision currents, the far diode's current against 4/11 of the near copy
-* A flag sets at IB/IA = 2/3 + (4/11) (5/9) = 0.869, which is +46 mV at the nominal tail.
-* Every ratioed device has fingers of 2 um and at least 8 um in all, so no ratio spans two model bins.
-xmoh yh xb VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 nf=6 ad=2.03 as=2.03 pd=16.03 ps=16.03
-xmol yl xa VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 nf=6 ad=2.03 as=2.03 pd=16.03 ps=16.03
-xmsh yh VNA VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45
-xmsl yl VNB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45
+* decision currents, 9/7 of the far diode's current against 1/3 of the near copy
+* A flag sets at IB/IA = 5/7 + (7/9) (1/3) (24/49) = 0.841, +46 mV at tt and a static ramp.
+* Every pfet has the same 1 um finger, so no ratio spans two model bins.
+xmoh yh xb VDDA VDDA sky130_fd_pr__pfet_01v8 w=9 l=4 nf=9 ad=1.45 as=1.45 pd=15.8 ps=15.8
+xmol yl xa VDDA VDDA sky130_fd_pr__pfet_01v8 w=9 l=4 nf=9 ad=1.45 as=1.45 pd=15.8 ps=15.8
+* sinks, two load fingers each over twelve load resistances
+* A 0.69 um resistor takes 6 % of the area of twelve 2.85 um units. Its larger share of width
+* bias moves the sink by under 1 % at ss_cold and ff_hot, and a trip by under 1 mV.
+xmsh yh VNA ssh VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=2.9 pd=22.4 ps=22.4
+xrsh ssh VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=205.67
+xmsl yl VNB ssl VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=2.9 pd=22.4 ps=22.4
+xrsl ssl VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=205.67
 
-* hysteresis of about 3 mV, a small copy added to the sink of a set flag
+* hysteresis, a narrow device switched onto the source of a set flag's sink
+* A copy of its own would need a resistor of about 2 MOhm. On the shared source it adds about
+* 3 % to the sink, a static hysteresis of 1.6 mV at tt (make window-static). The 20 mV/us
+* ramp of the window bench adds about 8 mV of lag each way, so its trips lie 18 mV apart.
 xmhhs yh th hh VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmhhc hh VNA VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmhhc hh VNA ssh VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmhls yl tl hl VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmhlc hl VNB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmhlc hl VNB ssl VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* starve detector, two small copies against about 0.17 uA from eight long pfets in series
+* starve detector, two one-finger copies (1/24) against about 0.17 uA from eight long pfets
 * The node s stays high while the branches carry less than about a fifth of their current.
-xmsa s VNA VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsb s VNB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* A threshold this loose allows the 0.35 um resistor and its few percent of width bias.
+xmsa s VNA ssa VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrsa ssa VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=194.8
+xmsb s VNB ssb VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrsb ssb VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=194.8
 xmu1 u1 VSSA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmu2 u2 VSSA u1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmu3 u3 VSSA u2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -234,6 +234,66 @@ def test_ripple_window_with_one_sample_fails(tmp_path, capsys):
     assert "phase90 section holds 1 samples" in err
 
 
+# edges
+
+def edges_run(path, unquantised, steps_at, levels, swap=False, drop=None):
+    """Rings whose count difference over sample k is 2 * unquantised[k], input steps inside samples."""
+    count = len(unquantised)
+    rises = clock_rises(count + 1)
+    dv = steps(0.0, [(rises[k + 1] - 100e-9, level) for k, level in zip(steps_at, levels)])
+    edges_a = ring_edges(rises, 48 + 2 * np.asarray(unquantised, dtype=float))
+    edges_b = ring_edges(rises, np.full(count, 48.0), offset=0.61)
+    names = ("v(ckb)", "v(cka)") if swap else ("v(cka)", "v(ckb)")
+    columns = {"v(clk)": clock(rises), "v(dv)": dv, names[0]: ring(edges_a), names[1]: ring(edges_b)}
+    if drop is not None:
+        del columns[drop]
+    return write_table(path, columns, rises[-1] + PERIOD)
+
+
+EDGE_CODES = [0.0, -1.0, -2.2, -2.2, -2.2, -2.2, 0.5, 1.1, 1.1, 1.1, 1.1, 1.1]
+
+
+def test_edges_mean_of_four_samples_after_each_step(tmp_path, capsys):
+    path = edges_run(tmp_path / "lunro.dat", EDGE_CODES, [1, 6], [-0.030, 0.015])
+    code, out, err = run_main(["edges", "--file", str(path), "--levels", "2"], capsys)
+    assert code == 0, err
+    words = comment(out, "# level_mv = -30 unquantised =")
+    assert [float(x) for x in words[:4]] == pytest.approx([-2.2] * 4, abs=0.01)
+    assert float(words[words.index("mean") + 2]) == pytest.approx(-2.2, abs=0.01)
+    assert words[-1] == "-2"
+    assert figures(out)["code_error_lsb"] == pytest.approx(0.2, abs=0.01)
+
+
+def test_edges_worst_level_first_or_last(tmp_path, capsys):
+    later = [0.0, -1.0, -2.1, -2.1, -2.1, -2.1, 0.5, 1.4, 1.4, 1.4, 1.4, 1.4]
+    _, first, _ = run_main(["edges", "--file", str(edges_run(tmp_path / "a.dat", EDGE_CODES, [1, 6], [-0.030, 0.015]))], capsys)
+    _, last, _ = run_main(["edges", "--file", str(edges_run(tmp_path / "b.dat", later, [1, 6], [-0.030, 0.015]))], capsys)
+    assert figures(first)["code_error_lsb"] == pytest.approx(0.2, abs=0.01)
+    assert figures(last)["code_error_lsb"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_edges_swapped_rings_miss_by_the_whole_code(tmp_path, capsys):
+    path = edges_run(tmp_path / "lunro.dat", EDGE_CODES, [1, 6], [-0.030, 0.015], swap=True)
+    code, out, err = run_main(["edges", "--file", str(path)], capsys)
+    assert code == 0, err
+    assert figures(out)["code_error_lsb"] == pytest.approx(4.2, abs=0.01)
+
+
+def test_edges_missing_ring_or_input_fails(tmp_path, capsys):
+    for column in ("v(ckb)", "v(dv)"):
+        path = edges_run(tmp_path / "lunro.dat", EDGE_CODES, [1, 6], [-0.030, 0.015], drop=column)
+        code, out, err = run_main(["edges", "--file", str(path)], capsys)
+        assert code != 0 and out == ""
+        assert f"no column {column}" in err
+
+
+def test_edges_level_without_four_samples_fails(tmp_path, capsys):
+    path = edges_run(tmp_path / "lunro.dat", EDGE_CODES[:10], [1, 6], [-0.030, 0.015])
+    code, out, err = run_main(["edges", "--file", str(path)], capsys)
+    assert code != 0 and out == ""
+    assert "whole samples, expected 4" in err
+
+
 # convert
 
 def convert_run(path, codes, steps_at, levels, valid=None, end_sample=None, glitch=None):
@@ -311,43 +371,86 @@ def test_convert_reads_code_after_the_falling_edge(tmp_path, capsys):
 
 WAKE_CODES = [0, 0, -3, -6, -9, -8, -10, -8, -7, -8, -8, -8, -7, -8, -8, -8, -8, -8, -8, -8, -8, -8]
 WAKE_VALID = [0, 0, 1, 1, 1, 1, 0] + [1] * 15
+FINAL_A, FINAL_B = 36.3, 52.1
+QUICK = {"A": (2.0, 50e-9), "B": (-2.0, 50e-9)}
 
 
-def wake_run(path, codes, valid, end_sample=None):
+def ring_wake_edges(enable, stop, final, excess, tau, offset=0.37):
+    """Rising edges of a ring started at EN.
+
+    Its count over [t, t + PERIOD] is final + excess * exp(-(t - EN) / tau),
+    so that count is within 0.5 of final from tau * ln(2 * |excess|) on.
+    """
+    extra = excess / (tau * (1 - np.exp(-PERIOD / tau)))
+    time = np.arange(0.0, stop - enable, 0.02e-9)
+    phase = final / PERIOD * time + extra * tau * (1 - np.exp(-time / tau))
+    numbers = np.arange(0, np.floor(phase[-1] - offset) + 1) + offset
+    return enable + np.interp(numbers, phase, time)
+
+
+def expected_settle(excess, tau):
+    return tau * np.log(abs(excess) / 0.5) if abs(excess) > 0.5 else None
+
+
+def wake_run(path, codes, valid, phases=((1.01e-6, None),), rings=None, end_sample=None,
+             swap=False, drop=(), stop_ring=None):
+    """A run with EN high over each (enable, disable) phase and both rings running while it is.
+
+    rings gives (excess, tau) for rings A and B, one dict a phase or one for all.
+    """
     count = len(codes)
     rises = clock_rises(count + 2)
-    columns = {"v(clk)": clock(rises)}
-    columns.update(outputs(rises, codes, valid))
     end = rises[-1] if end_sample is None else rises[end_sample + 1] + PERIOD / 2 + 60e-9
+    rings = rings if rings is not None else QUICK
+    per_phase = rings if isinstance(rings, (list, tuple)) else [rings] * len(phases)
+
+    edges = {"A": [], "B": []}
+    for number, ((enable, disable), shape) in enumerate(zip(phases, per_phase)):
+        stop = disable if disable is not None else end
+        for side, final in (("A", FINAL_A), ("B", FINAL_B)):
+            if stop_ring == (side, number):
+                continue
+            edges[side].append(ring_wake_edges(enable, stop, final, *shape[side]))
+    high_at_start = phases[0][0] <= 0
+    enable_events = [(t, HIGH) for t, _ in phases if t > 0] + [(t, 0.0) for _, t in phases if t is not None]
+
+    names = ("v(ckb)", "v(cka)") if swap else ("v(cka)", "v(ckb)")
+    columns = {"v(clk)": clock(rises), "v(en)": steps(HIGH if high_at_start else 0.0, enable_events)}
+    for name, side in zip(names, ("A", "B")):
+        columns[name] = ring(np.concatenate(edges[side]))
+    columns.update(outputs(rises, codes, valid))
+    for name in drop:
+        del columns[name]
     return write_table(path, columns, end)
 
 
 def test_wake_times_and_bad_valid_codes(tmp_path, capsys):
     path = wake_run(tmp_path / "lunro.dat", WAKE_CODES, WAKE_VALID)
-    code, out, err = run_main(["wake", "--file", str(path), "--enable", "1.01u"], capsys)
+    code, out, err = run_main(["wake", "--file", str(path)], capsys)
     assert code == 0, err
     values = figures(out)
-    assert values["wake_us"] == pytest.approx(3.74, abs=1e-6)
-    assert values["valid_wake_us"] == pytest.approx(1.24, abs=1e-6)
+    assert values["wake_us"] == pytest.approx(3.74, abs=1e-4)
+    assert values["wake1_us"] == pytest.approx(3.74, abs=1e-4)
+    assert values["valid_wake_us"] == pytest.approx(1.24, abs=1e-4)
     assert values["valid_bad_codes"] == 2
-    assert comment(out, "# final code") == ["-8"]
+    assert comment(out, "# final code")[0] == "-8,"
 
 
 def test_wake_figures_direct():
     times = np.arange(30) * 1e-6
     codes = [5, 9, 2, 3, 2, 2, 1] + [2] * 23
     valid = [0, 1, 1, 0, 0, 1, 1] + [1] * 23
-    figures = measure.wake_figures(times, codes, valid, 0.5e-6)
-    assert figures["final"] == 2
+    figures = measure.wake_figures(times, codes, valid, 0.5e-6, final=2)
     assert figures["wake_us"] == pytest.approx(1.5)
     assert figures["valid_wake_us"] == pytest.approx(0.5)
     assert figures["valid_bad_codes"] == 1
 
 
 def test_wake_final_is_the_last_sixteen_codes():
-    figures = measure.wake_figures(np.arange(40) * 1e-6, [0] * 24 + [1] * 8 + [2] * 8, [1] * 40, 0.5e-6)
-    assert figures["final"] == 2
-    assert figures["wake_us"] == pytest.approx(23.5)
+    assert measure.final_code(np.arange(40) * 1e-6, [0] * 24 + [1] * 8 + [2] * 8, 0.5e-6) == 2
+    assert measure.final_code(np.arange(40) * 1e-6, [0] * 24 + [1] * 8 + [2] * 8, 30.5e-6 - 16e-6) == 2
+    with pytest.raises(measure.MeasureError, match="15 codes"):
+        measure.final_code(np.arange(40) * 1e-6, [2] * 40, 21.5e-6)
 
 
 def test_wake_until_judges_the_first_wake_up_against_the_final_of_the_run():
@@ -358,50 +461,223 @@ def test_wake_until_judges_the_first_wake_up_against_the_final_of_the_run():
     codes = first + down + second
     valid = [0, 0, 1, 1, 1, 1] + [0] * 3 + [0, 1, 1] + [1] * 20
     times = (np.arange(len(codes)) + 1) * 0.5e-6
-    figures = measure.wake_figures(times, codes, valid, 0.26e-6, until=3.1e-6)
-    assert figures["final"] == 2
+    final = measure.final_code(times, codes, 4.6e-6)
+    figures = measure.wake_figures(times, codes, valid, 0.26e-6, final, until=3.1e-6)
+    assert final == 2
     assert figures["wake_us"] == pytest.approx(1.5 - 0.26)
     assert figures["valid_bad_codes"] == 0
     assert list(figures["codes"]) == first
     # the same run judged to the end counts the power-down codes as far off
-    whole = measure.wake_figures(times, codes, valid, 0.26e-6)
+    whole = measure.wake_figures(times, codes, valid, 0.26e-6, final)
     assert whole["wake_us"] == pytest.approx(5.5 - 0.26)
 
 
 def test_wake_until_before_any_code_fails():
     times = (np.arange(30) + 1) * 0.5e-6
     with pytest.raises(measure.MeasureError, match="no code"):
-        measure.wake_figures(times, [2] * 30, [1] * 30, 1.0e-6, until=1.2e-6)
-
-
-def test_wake_until_on_the_command_line(tmp_path, capsys):
-    path = wake_run(tmp_path / "lunro.dat", WAKE_CODES, WAKE_VALID)
-    code, out, err = run_main(["wake", "--file", str(path), "--enable", "1.01u", "--until", "3.3u"], capsys)
-    assert code == 0, err
-    values = figures(out)
-    assert values["valid_bad_codes"] == 2
-    assert comment(out, "# final code") == ["-8"]
-    assert len(comment(out, "# codes after EN")) < len(WAKE_CODES)
+        measure.wake_figures(times, [2] * 30, [1] * 30, 1.0e-6, 2, until=1.2e-6)
 
 
 def test_wake_fails_without_settled_codes(tmp_path, capsys):
     path = wake_run(tmp_path / "lunro.dat", WAKE_CODES, WAKE_VALID, end_sample=20)
-    code, _, err = run_main(["wake", "--file", str(path), "--enable", "1.01u"], capsys)
+    code, _, err = run_main(["wake", "--file", str(path)], capsys)
     assert code != 0 and "15 codes" in err
     with pytest.raises(measure.MeasureError, match="not within 1 LSB"):
-        measure.wake_figures(np.arange(20) * 1e-6, [0] * 10 + [3, -3] * 5, [1] * 20, 0.0)
+        measure.wake_figures(np.arange(20) * 1e-6, [0] * 10 + [3, -3] * 5, [1] * 20, 0.0, 0)
+
+
+# settling from the ring edges
+
+def step_ring(fast_until, fast_period, final_period, end):
+    """Edges at fast_period up to fast_until, then at final_period; one edge lies on the change."""
+    fast = np.arange(0.0, fast_until + fast_period / 2, fast_period)
+    slow = fast_until + np.arange(1, round((end - fast_until) / final_period) + 1) * final_period
+    return np.concatenate((fast, slow))
+
+
+def test_settle_time_of_a_frequency_step():
+    # 100 MHz to 80 MHz at 400 ns: a window from t counts 40 + 20 MHz * (400 ns - t)
+    edges = step_ring(400e-9, 10e-9, 12.5e-9, 3e-6)
+    assert measure.final_count(edges, 1e-6, PERIOD) == pytest.approx(40.0)
+    settle, counts = measure.settle_time(edges, -1e-9, 3e-6, PERIOD, 40.0)
+    assert settle == pytest.approx(376e-9, abs=1e-12)
+    assert counts[0] == pytest.approx(48.0)
+    times, counts = measure.sliding_counts(edges, -1e-9, 3e-6, PERIOD)
+    assert np.interp(300e-9, times, counts) == pytest.approx(42.0)
+    assert np.interp(399e-9, times, counts) == pytest.approx(40.02)
+
+    # the same step from below, 66.7 MHz to 80 MHz, against a tighter tolerance
+    edges = step_ring(300e-9, 15e-9, 12.5e-9, 3e-6)
+    settle, _ = measure.settle_time(edges, -1e-9, 3e-6, PERIOD, 40.0, tolerance=0.2)
+    assert settle == pytest.approx(300e-9 - 0.2 / (80e6 - 80e6 / 1.2) + 1e-9, abs=1e-12)
+
+
+def test_settle_time_counts_from_the_first_edge_after_enable():
+    edges = step_ring(0.0, 10e-9, 12.5e-9, 3e-6) + 40e-9
+    settle, counts = measure.settle_time(edges, 10e-9, 3e-6, PERIOD, 40.0)
+    assert settle == pytest.approx(30e-9, abs=1e-12)
+    assert np.all(np.abs(counts - 40.0) < 1e-9)
+
+
+def test_settle_time_fails_unsettled_or_short():
+    edges = step_ring(2e-6, 10e-9, 12.5e-9, 2.4e-6)
+    with pytest.raises(measure.MeasureError, match="still more than 0.5"):
+        measure.settle_time(edges, 0.0, 2.4e-6, PERIOD, 40.0)
+    with pytest.raises(measure.MeasureError, match="a sliding count needs"):
+        measure.settle_time(edges[:30], 0.0, 2.4e-6, PERIOD, 40.0)
+    with pytest.raises(measure.MeasureError, match="final count"):
+        measure.final_count(edges, 2.3e-6, PERIOD)
+
+
+TWO_PHASES = ((0.51e-6, 3.0e-6), (5.49e-6, None))
+TWO_CODES = [-8, -8, -7, -8] + [0] * 5 + [0, -4, -9, -8] + [-8] * 18
+TWO_VALID = [0, 1, 1, 1] + [0] * 5 + [0, 0, 1, 1] + [1] * 18
+
+
+def two_phase_run(path, codes=TWO_CODES, rings=None, **options):
+    return wake_run(path, codes, TWO_VALID, phases=TWO_PHASES, rings=rings, **options)
+
+
+def test_wake_settling_from_exponential_rings(tmp_path, capsys):
+    first = {"A": (8.0, 100e-9), "B": (-4.0, 150e-9)}
+    second = {"A": (6.0, 80e-9), "B": (3.0, 60e-9)}
+    path = two_phase_run(tmp_path / "lunro.dat", rings=[first, second])
+    code, out, err = run_main(["wake", "--file", str(path), "--phases", "2"], capsys)
+    assert code == 0, err
+    values = figures(out)
+
+    settle1 = max(expected_settle(*first["A"]), expected_settle(*first["B"]))
+    settle2 = max(expected_settle(*second["A"]), expected_settle(*second["B"]))
+    assert settle1 == pytest.approx(0.312e-6, abs=1e-9)
+    assert values["settle1_us"] == pytest.approx(settle1 * 1e6, abs=2e-3)
+    assert values["settle2_us"] == pytest.approx(settle2 * 1e6, abs=2e-3)
+    assert values["settle_us"] == pytest.approx(settle1 * 1e6, abs=2e-3)
+    assert float(comment(out, "# wake-up 1 ring A settles")[0]) == pytest.approx(expected_settle(*first["A"]) * 1e6, abs=2e-3)
+
+    assert values["wake1_us"] == pytest.approx(0.74, abs=1e-4)
+    assert values["wake2_us"] == pytest.approx(1.26, abs=1e-4)
+    assert values["wake_us"] == pytest.approx(settle1 * 1e6 + 1.25, abs=2e-3)
+    assert values["valid_bad_codes"] == 0
+    final = comment(out, "# final code")
+    assert final[0] == "-8," and final[5] == "A" and final[7] == "B"
+    assert float(final[6]) == pytest.approx(FINAL_A, abs=1e-3)
+    assert float(final[8]) == pytest.approx(FINAL_B, abs=1e-3)
+    assert "10.0 ns after a CLK rise" in out and "10.0 ns before a CLK rise" in out
+
+
+def test_wake_settling_worst_ring_in_either_order(tmp_path, capsys):
+    rings = {"A": (8.0, 100e-9), "B": (-1.0, 40e-9)}
+    code, straight, err = run_main(["wake", "--file", str(two_phase_run(tmp_path / "a.dat", rings=rings))], capsys)
+    assert code == 0, err
+    code, swapped, err = run_main(["wake", "--file", str(two_phase_run(tmp_path / "b.dat", rings=rings, swap=True))], capsys)
+    assert code == 0, err
+
+    slow = expected_settle(*rings["A"]) * 1e6
+    assert figures(straight)["settle_us"] == pytest.approx(slow, abs=2e-3)
+    assert figures(swapped)["settle_us"] == pytest.approx(slow, abs=2e-3)
+    assert float(comment(straight, "# wake-up 1 ring A settles")[0]) == pytest.approx(slow, abs=2e-3)
+    assert float(comment(swapped, "# wake-up 1 ring B settles")[0]) == pytest.approx(slow, abs=2e-3)
+    assert float(comment(swapped, "# final code")[6]) == pytest.approx(FINAL_B, abs=1e-3)
+
+
+def test_wake_settling_worst_phase_in_either_order(tmp_path, capsys):
+    slow = {"A": (8.0, 120e-9), "B": (2.0, 60e-9)}
+    quick = {"A": (2.0, 60e-9), "B": (2.0, 60e-9)}
+    results = []
+    for name, order in (("a.dat", [slow, quick]), ("b.dat", [quick, slow])):
+        code, out, err = run_main(["wake", "--file", str(two_phase_run(tmp_path / name, rings=order))], capsys)
+        assert code == 0, err
+        results.append(figures(out))
+    expected = expected_settle(*slow["A"]) * 1e6
+    assert results[0]["settle1_us"] == pytest.approx(expected, abs=2e-3)
+    assert results[1]["settle2_us"] == pytest.approx(expected, abs=2e-3)
+    assert results[0]["settle_us"] == results[1]["settle_us"] == pytest.approx(expected, abs=2e-3)
+    assert results[0]["wake_us"] == pytest.approx(expected + 1.25, abs=2e-3)
+
+
+def test_wake_is_the_worst_of_phases_and_settling(tmp_path, capsys):
+    late_first = [-3, -5, -2, -8] + TWO_CODES[4:]
+    late_second = TWO_CODES[:9] + [0, -4, -2, -5, -8] + [-8] * 17
+    cases = {"first": (late_first, 2.24), "second": (late_second, 2.26), "neither": (TWO_CODES, None)}
+    for name, (codes, expected) in cases.items():
+        code, out, err = run_main(["wake", "--file", str(two_phase_run(tmp_path / f"{name}.dat", codes=codes))], capsys)
+        assert code == 0, err
+        values = figures(out)
+        if expected is None:
+            expected = values["settle_us"] + 1.25
+            assert values["wake_us"] > max(values["wake1_us"], values["wake2_us"])
+        assert values["wake_us"] == pytest.approx(expected, abs=1e-4), name
+
+
+def test_wake_counts_bad_valid_codes_in_both_phases(tmp_path, capsys):
+    valid = list(TWO_VALID)
+    codes = [-3, -8, -7, -8] + TWO_CODES[4:]
+    valid[0] = 1
+    valid[10] = 1
+    path = wake_run(tmp_path / "lunro.dat", codes, valid, phases=TWO_PHASES)
+    code, out, err = run_main(["wake", "--file", str(path)], capsys)
+    assert code == 0, err
+    assert figures(out)["valid_bad_codes"] == 2
+    assert out.count("valid_bad_codes =") == 1 and out.count("\nwake_us =") == 1
+
+
+def test_wake_fails_on_missing_or_broken_ring_and_enable(tmp_path, capsys):
+    cases = {
+        "no_en": ({"drop": ["v(en)"]}, "no column v(en)"),
+        "no_ckb": ({"drop": ["v(ckb)"]}, "no column v(ckb)"),
+        "stopped_first": ({"stop_ring": ("B", 0)}, "wake-up 1 at 5.1e-07 s, ring B: 0 ring edges"),
+        "stopped_last": ({"stop_ring": ("A", 1)}, "ring A: 0 ring edges from 8.49e-06 s to the end"),
+        "unsettled": ({"rings": {"A": (40.0, 800e-9), "B": (2.0, 50e-9)}}, "still more than 0.5"),
+    }
+    for name, (options, message) in cases.items():
+        path = two_phase_run(tmp_path / f"{name}.dat", **options)
+        code, out, err = run_main(["wake", "--file", str(path)], capsys)
+        assert code != 0 and out == "" and message in err, name
+
+
+def test_wake_fails_on_nan_in_a_ring(tmp_path, capsys):
+    path = two_phase_run(tmp_path / "lunro.dat")
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    fields = lines[len(lines) // 2].split()
+    fields[header.index("v(cka)")] = "nan"
+    lines[len(lines) // 2] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    code, out, err = run_main(["wake", "--file", str(path)], capsys)
+    assert code != 0 and out == "" and "v(cka) holds nan" in err
+
+
+def test_wake_needs_settled_power_down_and_a_last_phase(tmp_path, capsys):
+    short = ((0.51e-6, 3.0e-6), (4.49e-6, None))
+    path = wake_run(tmp_path / "short.dat", TWO_CODES, TWO_VALID, phases=short)
+    code, _, err = run_main(["wake", "--file", str(path)], capsys)
+    assert code != 0 and "1.49 us of power-down" in err
+    code, out, err = run_main(["wake", "--file", str(path), "--min-powerdown", "1.4u"], capsys)
+    assert code == 0, err
+
+    path = wake_run(tmp_path / "high.dat", TWO_CODES, TWO_VALID, phases=((0.0, 3.0e-6), (5.49e-6, None)))
+    code, _, err = run_main(["wake", "--file", str(path)], capsys)
+    assert code != 0 and "high at the start" in err
+
+    path = wake_run(tmp_path / "off.dat", TWO_CODES, TWO_VALID, phases=((0.51e-6, 3.0e-6), (5.49e-6, 15.0e-6)))
+    code, _, err = run_main(["wake", "--file", str(path)], capsys)
+    assert code != 0 and "runs to the end" in err
+
+    path = two_phase_run(tmp_path / "two.dat")
+    code, _, err = run_main(["wake", "--file", str(path), "--phases", "3"], capsys)
+    assert code != 0 and "2 wake-ups, expected 3" in err
 
 
 # inputs that must fail
 
 def test_missing_file_fails(tmp_path, capsys):
-    code, out, err = run_main(["wake", "--file", str(tmp_path / "none.dat"), "--enable", "1u"], capsys)
+    code, out, err = run_main(["wake", "--file", str(tmp_path / "none.dat")], capsys)
     assert code != 0 and out == "" and "no such file" in err
 
 
 def test_missing_signoff_dir_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    code, _, err = run_main(["wake", "--enable", "1u"], capsys)
+    code, _, err = run_main(["wake"], capsys)
     assert code != 0 and "SIGNOFF_DIR" in err
 
 
@@ -411,22 +687,22 @@ def test_missing_column_fails(capsys):
 
 
 def test_garbled_number_fails(capsys):
-    code, out, err = run_main(["wake", "--file", str(CASES / "garbled.dat"), "--enable", "0"], capsys)
+    code, out, err = run_main(["wake", "--file", str(CASES / "garbled.dat")], capsys)
     assert code != 0 and out == "" and "line 4, column v(clk)" in err
 
 
 def test_nan_fails(capsys):
-    code, out, err = run_main(["wake", "--file", str(CASES / "nan.dat"), "--enable", "0"], capsys)
+    code, out, err = run_main(["wake", "--file", str(CASES / "nan.dat")], capsys)
     assert code != 0 and out == "" and "v(code3) holds nan" in err
 
 
 def test_flat_clock_fails(capsys):
-    code, out, err = run_main(["wake", "--file", str(CASES / "no_clock.dat"), "--enable", "0"], capsys)
+    code, out, err = run_main(["wake", "--file", str(CASES / "no_clock.dat")], capsys)
     assert code != 0 and out == "" and "clock is missing" in err
 
 
 def test_one_clock_edge_fails(capsys):
-    code, out, err = run_main(["wake", "--file", str(CASES / "one_edge.dat"), "--enable", "0"], capsys)
+    code, out, err = run_main(["wake", "--file", str(CASES / "one_edge.dat")], capsys)
     assert code != 0 and out == "" and "1 rising edges" in err
 
 
@@ -440,12 +716,12 @@ def test_ring_without_edges_fails(tmp_path, capsys):
 def test_command_line_reads_signoff_dir(tmp_path):
     wake_run(tmp_path / "lunro.dat", WAKE_CODES, WAKE_VALID)
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, str(SCRIPT), "wake", "--enable", "1.01e-6"],
+    result = subprocess.run([sys.executable, str(SCRIPT), "wake"],
                             cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     assert "wake_us = 3.7400" in result.stdout.splitlines()
 
     os.remove(tmp_path / "lunro.dat")
-    result = subprocess.run([sys.executable, str(SCRIPT), "wake", "--enable", "1.01e-6"],
+    result = subprocess.run([sys.executable, str(SCRIPT), "wake"],
                             cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0 and result.stdout == "" and "no such file" in result.stderr
