@@ -39,9 +39,3 @@ headroom:
 
 clean:
 	rm -rf build
-
-# gain with supply apart from process: fast and low-R at 1.62 V, slow and high-R at 1.98 V
-.PHONY: gain-cross
-gain-cross: logic
-	signoff sim signoff/lunro.toml convert5 --corner ff_hot --at vdd=1.62 --at vddd=1.62
-	signoff sim signoff/lunro.toml convert5 --corner ss_cold --at vdd=1.98 --at vddd=1.98

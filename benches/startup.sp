@@ -12,18 +12,22 @@ vfb vfb_src 0 0.15
 .control
 set num_threads=1
 
+* The drawn core's devices lose their names in extraction, so the tail is read from the
+* drops on the two load resistors, which carry the branch currents, by their extracted
+* names (the control block reads them unmapped). The resistors cancel in the ratio.
+
 * ramp run
-save @m.xdut.xcore.xpair.xmca.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xpair.xmcb.msky130_fd_pr__pfet_01v8[id]
+save v(xdut.xcore.xpair_las) v(xdut.xcore.xpair_lbs)
 tran 0.1n 3u 0 0.5n
-let tail = @m.xdut.xcore.xpair.xmca.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xpair.xmcb.msky130_fd_pr__pfet_01v8[id]
+let tail = v(xdut.xcore.xpair_las) + v(xdut.xcore.xpair_lbs)
 meas tran tail_ramp find tail at=3u
 
 * settled run, from the operating point at full supply
 alterparam ramp_from=1
 reset
-save @m.xdut.xcore.xpair.xmca.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xpair.xmcb.msky130_fd_pr__pfet_01v8[id]
+save v(xdut.xcore.xpair_las) v(xdut.xcore.xpair_lbs)
 tran 0.1n 2u 0 0.5n
-let tail = @m.xdut.xcore.xpair.xmca.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xpair.xmcb.msky130_fd_pr__pfet_01v8[id]
+let tail = v(xdut.xcore.xpair_las) + v(xdut.xcore.xpair_lbs)
 meas tran tail_settled avg tail from=1.5u to=2u
 
 let bias_ratio = tran1.tail_ramp / tail_settled

@@ -1,8 +1,9 @@
 Design review of lunro
 ======================
 
-The plan was reviewed before any circuit was drawn, and a second set of cases
-came later. Each finding below keeps its failing case, how much it matters, what
+The plan was reviewed before any circuit was drawn, a second set of cases came
+later, and the revised plan and the first cut's simulations were reviewed
+again. Each finding below keeps its failing case, how much it matters, what
 we did about it, and the test or run that covers it. "Not run yet" means exactly
 that: the covering run is written down but has not been made.
 
@@ -38,25 +39,29 @@ First review (DR1 to DR13)
      - A four-code mean carries up to 0.375 LSB of phase and carry, so a few
        percent of gain error misses the end points.
      - high
-     - Rail-to-rail starved stages, and the degeneration set from a simulated
-       slope (the ring runs as about I^0.63, not I). The extracted trim of R
-       waits for the layout. At ss_cold the ripple bench's reference reads
-       6.56 LSB at +120 mV against 8, so the gain there is about 18 % low.
-     - ``convert9`` at tt and ``convert5`` at every corner. The model bench
-       that prints KADC per corner is not built yet.
+     - Rings starved through their ground rail (ring-topology.md), whose gain
+       moves by less than 4 % over the locked and crossed corners, and one
+       trim of R's drawn length on the extracted slope (l = 62 to 68 um,
+       KADC at tt from +9.3 % to +2.2 %).
+     - Offset bench slope (``kadc_khz_mv``) on the extracted core at every
+       corner; ``convert9`` at tt and ``convert5`` at every corner; ``make
+       crossed``. The model bench that prints KADC per corner is not built
+       yet.
    * - DR4
      - A kind-analog configuration for the drawn core had no locked limits.
      - medium
-     - The core's own limits come with the layout.
-     - Not run yet: the core is not drawn.
+     - ``signoff/lunro_core.toml`` includes the locked
+       ``lunro_core.limits.toml`` and holds bench ``core5``.
+     - ``signoff run signoff/lunro_core.toml`` (DRC, LVS and core_code at
+       every corner).
    * - DR5
      - d_cosim draws no supply current, so "counters switching" was missing.
      - medium
      - The counters also exist as kit-cell transistors, synthesised from the
        same RTL (``build/logic/lunro_counters.spice``).
-     - The ripple bench in CI runs the counters in d_cosim only. The kit-cell
-       netlist costs about 660 CPU seconds a simulated microsecond, so the
-       ripple run with it is not part of CI and has not been made yet.
+     - The ripple bench in CI runs the counters in d_cosim only. ``make
+       ripple-counters`` runs them as kit-cell transistors on VDDD at ss_cold
+       (RIPPLE_COUNTERS).
    * - DR6
      - A 0.25 ns edge shift flips the carry and moves one code by 2 LSB, which
        swamps the real ripple effect.
@@ -75,14 +80,14 @@ First review (DR1 to DR13)
      - high
      - VALID needs dA + dB >= 32 in two consecutive samples. The window outputs
        are low when starved.
-     - Icarus cases ``stalled_rings`` and ``valid_threshold``. The transistor
-       run with IREF 1 us late is not run yet.
+     - Icarus cases ``stalled_rings`` and ``valid_threshold``; ``make
+       iref-late`` (IREF_LATE).
    * - DR9
      - Overrange wraps an 8-bit D to the wrong rail.
      - high
      - 9-bit signed deltas and D, saturation before halving.
-     - Icarus case ``saturation``. The ff_hot run at VREF +-0.5 V is not run
-       yet.
+     - Icarus case ``saturation``; ``make overrange`` at ff_hot
+       (OVERRANGE).
    * - DR10
      - The benches did not fit the CI time.
      - high
@@ -94,15 +99,16 @@ First review (DR1 to DR13)
      - The pair device at ff_hot and -0.09 V needs 0.14 V across it, which a
        0.55 V load leaves only barely.
      - medium
-     - Weak-inversion nfet_01v8_lvt loads, below 0.44 V at ff_hot.
+     - Wide nfet_01v8_lvt loads over res_high_po. VNB reaches 0.46 V at ff_hot
+       and -240 mV, and the pair keeps 0.18 V across it there.
      - ``make headroom``, recorded in ``doc/notes/headroom.md``.
    * - DR12
      - The offset budget missed its own target.
      - medium
      - The budget is sigma <= 3.0 mV from the pair's slack.
-     - Bench ``offset`` (30 samples): missed at -114 mV (mean -7.8 mV, sigma
-       35 mV), from the rings' small bias devices
-       (``doc/notes/offset-ring-bias.md``). The 300-sample run is not run yet.
+     - Bench ``offset`` (30 samples, row offset) and ``make offset-300``
+       (OFFSET_300). The first cut missed at -114 mV from the rings' small
+       bias devices (``doc/notes/offset-ring-bias.md``).
    * - DR13
      - A perfect model can still differ from the transistors by 0.75 LSB.
      - medium
@@ -134,11 +140,10 @@ Second review (cases 1 to 4)
      - Gain at a fast, low-resistance die at 1.62 V (or the reverse) is far from
        the sign-off corners, which pair supply and resistance favourably.
      - high
-     - Still open and listed in ``signoff/pending``. The cross runs are a
-       make target (``make gain-cross``) that has not been run yet. With the
-       gain already about 18 % low at ss_cold, the slow die at 1.98 V is the
-       case to watch.
-     - ``make gain-cross``, not run yet.
+     - The crossed corners (ss at -40 C and 1.98 V, ff at 125 C and 1.62 V,
+       passives high and low) run each block's shortest bench and
+       ``convert5`` once, outside CI.
+     - ``make crossed``, recorded in ``doc/notes/crossed-corners.md``.
    * - 3
      - A code from a half-settled sample can be flagged valid while wake_up
        still passes on the next one.
@@ -155,3 +160,95 @@ Second review (cases 1 to 4)
        CLK edge, so any pulse restarts the wake-up sequence.
      - Icarus cases ``en_pulse_100ns`` and ``en_glitch_1ns``. The
        model-based logic bench is not built yet.
+
+Revision 2 (DR14 to DR18)
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR14
+     - A weak-inversion copy of the load matches as sigma(VT) / (n UT), 0.68 %
+       at 1,000 um2, and degeneration lifts VN above 0.44 V at ff_hot.
+     - high
+     - Load and copy degenerated by res_high_po (I R about 0.08 V, gm R
+       about 2) on a wide lvt (240/2 a unit), the copy two units. Moderate
+       inversion was rejected because gm/I <= 12 needs L >= 12.5 um and puts
+       VN at 0.48 V at ff_hot.
+     - Bench ``offset`` (row offset, 30 samples, and OFFSET_300); ``make
+       headroom``; ``make ring-study``.
+   * - DR15
+     - A ring starved through its rail follows its devices' thresholds, so
+       its gain may rise 30 to 50 % at ff_hot.
+     - high
+     - Block runs of both topologies at five corners. The rail-starved ring
+       moved by -3.6 % at ss_cold and under 1 % elsewhere, because its nfets
+       are body-biased by VG; the per-stage ring moved by -15 to +17 %.
+     - ``make ring-study`` (doc/notes/ring-topology.md), ``make crossed``.
+   * - DR16
+     - VG must be pulled down by about 1 V through its capacitor at every
+       wake-up.
+     - high
+     - In power-down VG is held at VSSA and the first stage is a NAND with
+       EN, so the ring wakes at full supply and charges VG up itself.
+     - Bench ``wake`` at every corner, with s from the ring edges.
+   * - DR17
+     - EN 10 ns either side of an edge tests one phase modulo the period.
+     - medium
+     - The wake bench takes s from the ring edges and reports the worse of
+       its phases and s + 1.25 us.
+     - Bench ``wake`` and ``tests/test_measure.py``.
+   * - DR18
+     - The CPU budget did not close.
+     - high
+     - Shorter settling in every bench, reltol = 1e-4 at a 0.1 ns step in
+       place of a smaller step, the extracted core simulated with its fingers
+       merged (three times cheaper), the circuit fault aimed at the offset
+       bench's kick row.
+     - ``doc/notes/cost.md``.
+
+Review of the first cut (FC1 to FC5)
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - FC1
+     - The starve gates moved 36 to 53 mV at every ring edge.
+     - high
+     - No starve gates any more. VN feeds one sink, and VG holds 7.5 pF.
+     - Project row ``ring_kick`` (offset bench, every corner): the worst kick
+       on VNA, VNB and both VG.
+   * - FC2
+     - KADC moved 2.3 % between 0.05 and 0.1 ns.
+     - high
+     - reltol = 1e-4 at 0.1 ns, 0.3 % from a run with a quarter of the step
+       and tolerance.
+     - doc/notes/timestep.md.
+   * - FC3
+     - The hysteresis comment said 3 mV, the trips 11.5 mV apart.
+     - low
+     - Static hysteresis 1.6 mV, the rest is lag. The comment says so.
+     - ``make window-static``; doc/notes/window-degenerated-copies.md.
+   * - FC4
+     - The README cited four runs by letter.
+     - low
+     - The results table comes from one named CI run.
+     - README.md.
+   * - FC5
+     - The wake bench's second EN phase followed 0.44 us of power-down.
+     - medium
+     - 2.04 us of power-down before the second phase, checked by the script.
+     - Bench ``wake``; doc/notes/wake-settled-phase.md.

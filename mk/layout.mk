@@ -5,11 +5,14 @@ LAYOUT_BUILD := $(LAYOUT_ROOT)/build/layout
 LAYOUT_MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SPICE := $(addprefix $(LAYOUT_ROOT)/spice/,lunro_core.spice lunro_pair.spice lunro_ring.spice)
 
-.PHONY: layout layout-png
+.PHONY: layout layout-gds layout-png
 
 layout: $(LAYOUT_BUILD)/lunro_core.gds $(LAYOUT_BUILD)/lunro_core.spice $(LAYOUT_BUILD)/lunro_core_extracted.spice
 
 layout-png: $(LAYOUT_ROOT)/doc/lunro_core_layout.png
+
+# the drawn GDS alone, which a planted layout fault rebuilds before its LVS
+layout-gds: $(LAYOUT_BUILD)/lunro_core.gds $(LAYOUT_BUILD)/lunro_core.spice
 
 # Magic writes its own files into the working directory, so it runs from the build folder.
 $(LAYOUT_BUILD)/lunro_core.gds: $(LAYOUT_ROOT)/layout/lunro_core.tcl

@@ -69,8 +69,10 @@ xkick_pull nref kick_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.
 xhold_rep_mid rep_mid kick_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xhold_vbn_mid vbn_mid kick_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* boost pilot, a short pfet diode at 40 uA that lands VBP within about 1 % of final at every
-* corner with little gate area. Its width (18.8/1 in four fingers) was fitted against the replica.
+* boost pilot, a short pfet diode at 40 uA with little gate area that brings VBP close to
+* final during the boost (18.8/1 in four fingers). With the drawn core it leaves VBP about
+* 100 mV low when the boost ends; six and nine fingers were tried and woke the rings no
+* faster (doc/notes/wake-pilot.md).
 xpilot_gate nref_boost boost nref VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpilot_gate_off nref_boost boost_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpilot_sink_top pilot nref_boost pilot_sink_mid VSSA sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.18

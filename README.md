@@ -45,61 +45,53 @@ rises, so a positive dV speeds ring A, slows ring B and gives a positive code.
 
 ## Results
 
-Every figure here comes from the schematic: no block is drawn yet, so none comes
-from an extracted layout, and the model is not written yet. Run A is `.ci/run`
-in a clean clone of commit 7851898 (`signoff run signoff/lunro.toml`, 2026-12-19).
-Run B is `signoff sim signoff/lunro.toml window --corner tt,ss_cold,ff_hot` on
-the window of commit e3b9b44. Run C is `signoff sim signoff/lunro.toml wake
---corner tt,ss_cold,ff_hot` and run D `signoff sim signoff/lunro.toml convert5
---corner ff_hot`, both on commit e3b9b44.
+RESULTS_TABLE
 
-| row | limit | tt | ss_cold | ff_hot | run |
-|---|---|---|---|---|---|
-| code_typical, nine inputs, worst mean error | 1 LSB | 0.25 | | | A |
-| code_corners, five inputs, worst mean error | 1 LSB | 0.25 | 0.50 | 0.50 | A, D |
-| offset, mean and 3 sigma of 30 samples | +-15 mV | -7.8 +- 106 (worst -114) | | | A |
-| supply_ripple, worst shift of the unquantised code | 1 LSB | 0.064 | 0.093 | 0.071 | A |
-| window_high, rising and falling trip | 25 to 65 mV | 52.5, 41.0 | 50.5, 39.6 | 54.8, 42.4 | B |
-| window_low, rising and falling trip | -65 to -25 mV | -52.2, -40.8 | -51.1, -39.1 | -54.8, -42.2 | B |
-| wake_up, worse of the two EN phases | 2 us | 0.76 | 1.24 | 1.26 | C |
-| wake_valid_codes, codes flagged valid but off | 0 | 0 | 0 | 0 | C |
-| startup, tail current ratio | 0.9 to 1.1 | 0.9998 | 0.9987 | 0.9995 | A |
-| active_power | 300 uW | 162.7 | | | A |
-| powerdown_current | 1 uA | 0.0015 | | 0.88 (stretch row, 5 uA) | A |
+## Design
 
-The nine-input run (A, tt) read these codes, four a level:
+Each branch of the degenerated pair ends in a diode load, an nfet_01v8_lvt of
+240/2 um over 8 kOhm of res_high_po. Each ring copies its branch once, through a
+sink made of two such units, so its current is twice the branch current, about
+20 uA at dV = 0. The ring is five inverters between VDDA and a rail VG that the
+sink pulls down, with 7.5 pF of MIM from VG to VDDA. The ring draws its own
+current from VG, so it runs at f = I / (C V_ring), near 97 MHz at tt on the
+extracted core. V_ring is set by the body-biased thresholds of the ring's own
+devices, so the ring's gain moves by less than 4 % over corners and supply
+(`doc/notes/ring-topology.md`). The only matched path of the ring current is the
+load and its copy, and the ring's own devices enter through the mean threshold
+of ten of them, which is what brought the offset from 35 mV to under 2 mV
+(sigma). A falling edge dumps about 45 fC into VG, which the capacitor holds to
+about 2 mV, and the ring answers a change of current with a time constant near
+0.1 us.
 
-| dV (mV) | codes | mean | ideal |
-|---|---|---|---|
-| -240 | -16 -16 -16 -16 | -16.00 | -16 |
-| -180 | -12 -12 -11 -12 | -11.75 | -12 |
-| -120 | -8 -8 -8 -8 | -8.00 | -8 |
-| -60 | -4 -4 -4 -3 | -3.75 | -4 |
-| 0 | 0 0 0 0 | 0.00 | 0 |
-| +60 | 4 4 4 4 | 4.00 | 4 |
-| +120 | 8 8 8 7 | 7.75 | 8 |
-| +180 | 12 12 12 12 | 12.00 | 12 |
-| +225 | 14 15 15 15 | 14.75 | 15 |
+In power-down VG is held at VSSA, and the first stage of each ring is a NAND
+with EN, so the ring stops at its rails without a fight and wakes at full
+supply, charging VG up itself. A cross-coupled pmos-input level shifter on two
+adjacent taps restores each ring onto VDDD.
 
-The offset row is missed by a wide margin. The rings' frequency follows a few
-small strong-inversion devices, and their mismatch is about ten times the
-budget (`doc/notes/offset-ring-bias.md`). Rows that are not met or not built
-yet are listed in `signoff/pending`, which CI prints.
-
-CI time: run A took about 75 minutes of wall time on 8 cores, with the wake
-bench stopped early and other simulations sharing the machine. Simulation cost
-is recorded in `doc/notes/cost.md`.
+The core (pair, tail, loads, sinks, rail capacitors and both rings) is drawn by
+`layout/lunro_core.tcl` from the kit's device generators (`make layout`); the
+picture is `doc/lunro_core_layout.png`. The pair is common-centroid with dummies,
+the tail halves, the loads with their copies and the degeneration resistors are
+in common-centroid groups, and each ring has its own row and routing channel,
+stage k of ring A above stage k of ring B, so that no wire of one ring crosses a
+track of the other (`doc/notes/core-ring-lock.md`). The benches simulate Magic's
+extraction of the core with each transistor's fingers merged into one device
+(`scripts/merge_fingers.py`), because the finger-by-finger netlist cost three
+times as much to simulate.
 
 ## Layout of the project
 
 | folder | content |
 |---|---|
-| spice/ | one hand-written subcircuit a block: lunro_bias, lunro_pair, lunro_ring, lunro_restorer, lunro_window, and the parents lunro_core and lunro_afe |
+| spice/ | one hand-written subcircuit a block: lunro_bias, lunro_pair, lunro_ring, lunro_restorer, lunro_window, lunro_decap, and the parents lunro_core and lunro_afe |
+| layout/ | the Magic script that draws lunro_core, the configuration that extracts it, and its picture script |
 | rtl/ | the conversion logic in SystemVerilog, its d_cosim wrapper, and the counters that are also synthesised to kit cells |
-| benches/ | plain ngspice testbenches, one a row of the specification, and the fixture they share |
-| scripts/ | measurement scripts that benches run after ngspice |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurement scripts and the Icarus test of the logic |
+| benches/ | plain ngspice testbenches, one a row of the specification, the runs the reviews asked for, and the fixture, supplies and loads they share |
+| study/ | block runs of the ring topologies and the crossed corners, outside sign-off |
+| scripts/ | measurement scripts that benches run after ngspice, and the finger merge of the extracted core |
+| signoff/ | the sign-off configurations (lunro.toml and, for the drawn core, lunro_core.toml), the locked limits and the pending list |
+| tests/ | unit tests of the measurement scripts, the Icarus test of the logic, and the planted faults |
 | doc/ | the design review table and notes on design failures |
 
 ## Tools
@@ -110,7 +102,8 @@ that everything that failed is on the pending list in `signoff/pending`, which
 CI prints.
 
 Besides it: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys with
-read_slang, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest.
+read_slang, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and
+pytest.
 
 ## Commands
 
@@ -118,7 +111,16 @@ read_slang, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest.
 |---|---|
 | `make sim` | builds the logic and runs the nine-input conversion at tt, then prints each input with its four codes and their mean |
 | `make test` | builds everything, runs the unit tests and `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the core, extracts it and merges its fingers; `make layout-png` redraws the picture |
 | `make headroom` | DC sweep over the nine inputs at ss_cold and ff_hot, printing the pair and tail voltages |
-| `make gain-cross` | `convert5` at ff_hot with a 1.62 V supply and at ss_cold with 1.98 V |
+| `make ring-study` | one ring with its current path, both topologies and the first cut, at five corners and on 30 samples |
+| `make crossed` | offset, startup, window and convert5 at the crossed corners |
+| `make offset-300` | the offset bench on 300 mismatch samples at tt |
+| `make overrange` | VFB = VREF +-0.5 V at ff_hot |
+| `make iref-late` | IREF 1 us after EN at every corner |
+| `make ripple-counters` | the ripple run with the counters as kit-cell transistors on VDDD, at ss_cold (about an hour) |
+| `make window-static` | the window's static trips and hysteresis on a slow ramp |
 
-`.ci/run` installs what CI needs and calls `make test`.
+`.ci/run` installs what CI needs and calls `make test`. The runs of the
+review are recorded in `doc/notes/review-runs.md` and the crossed corners in
+`doc/notes/crossed-corners.md`.

@@ -1,7 +1,7 @@
 # Wiring on the drawn ring nodes
 
 The first drawn core put 11.6 to 18.4 fF of extracted wiring on each ring
-node, which halved the ring frequency. The schematic now assumes 14 fF a node.
+node, which halved the ring frequency (ring-current-doubled.md).
 
 ## Causes
 

@@ -1,0 +1,31 @@
+# Runs the reviews asked for
+
+These runs are make targets, made once on the drawn and extracted core (the
+bias, restorers and window as schematic) and recorded here. None of them is
+part of CI.
+
+## Overrange at ff_hot (DR9)
+
+`make overrange` on commit COMMIT_RUNS: VFB = VREF + 0.5 V and then VREF - 0.5 V,
+four codes each after the sample that spans each step.
+
+| input | codes | VALID | fastest ring |
+|---|---|---|---|
+| +500 mV | 15 15 15 15 | high | ring A, 160.2 MHz |
+| -500 mV | -16 -16 -16 -16 | high | ring B, 152.2 MHz |
+
+Both rails have the right sign, and both rings stay far below the 300 MHz that
+the counters are timed for.
+
+## IREF 1 us late (DR8)
+
+`make iref-late` on commit COMMIT_RUNS: EN at 20 ns, IREF at 1.02 us, dV = +60 mV.
+
+| corner | VALID before IREF | WIN_HI, WIN_LO before IREF | VALID rises | at 3.55 us |
+|---|---|---|---|---|
+| tt | 0 V | 0.05 mV, 0.05 mV | 2.50 us | VALID and WIN_HI high, WIN_LO low |
+| ss_cold | 0 V | 0.06 mV, 0.06 mV | 3.00 us | VALID and WIN_HI high, WIN_LO low |
+| ff_hot | 0 V | 0.48 mV, 0.48 mV | 2.50 us | VALID and WIN_HI high, WIN_LO low |
+
+VALID and both flags stay low until IREF arrives, and the macro then wakes as
+from EN.
