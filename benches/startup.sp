@@ -32,5 +32,6 @@ meas tran tail_settled avg tail from=1.5u to=2u
 
 let bias_ratio = tran1.tail_ramp / tail_settled
 echo "bias_ratio = $&bias_ratio"
+rusage time
 .endc
 .end

@@ -60,8 +60,8 @@ First review (DR1 to DR13)
      - The counters also exist as kit-cell transistors, synthesised from the
        same RTL (``build/logic/lunro_counters.spice``).
      - The ripple bench in CI runs the counters in d_cosim only. ``make
-       ripple-counters`` runs them as kit-cell transistors on VDDD at ss_cold
-       (RIPPLE_COUNTERS).
+       ripple-counters`` runs them as kit-cell transistors on VDDD at ss_cold;
+       its result is in doc/notes/review-runs.md.
    * - DR6
      - A 0.25 ns edge shift flips the carry and moves one code by 2 LSB, which
        swamps the real ripple effect.
@@ -81,13 +81,15 @@ First review (DR1 to DR13)
      - VALID needs dA + dB >= 32 in two consecutive samples. The window outputs
        are low when starved.
      - Icarus cases ``stalled_rings`` and ``valid_threshold``; ``make
-       iref-late`` (IREF_LATE).
+       iref-late`` at every corner: VALID and both flags stay below 0.5 mV
+       until IREF arrives (doc/notes/review-runs.md).
    * - DR9
      - Overrange wraps an 8-bit D to the wrong rail.
      - high
      - 9-bit signed deltas and D, saturation before halving.
-     - Icarus case ``saturation``; ``make overrange`` at ff_hot
-       (OVERRANGE).
+     - Icarus case ``saturation``; ``make overrange`` at ff_hot: codes 15 and
+       -16 with VALID high, rings at 160 and 152 MHz
+       (doc/notes/review-runs.md).
    * - DR10
      - The benches did not fit the CI time.
      - high
@@ -106,9 +108,9 @@ First review (DR1 to DR13)
      - The offset budget missed its own target.
      - medium
      - The budget is sigma <= 3.0 mV from the pair's slack.
-     - Bench ``offset`` (30 samples, row offset) and ``make offset-300``
-       (OFFSET_300). The first cut missed at -114 mV from the rings' small
-       bias devices (``doc/notes/offset-ring-bias.md``).
+     - Bench ``offset`` (30 samples, row offset). The 300-sample run (``make
+       offset-300``) is not run yet. The first cut missed at -114 mV from the
+       rings' small bias devices (``doc/notes/offset-ring-bias.md``).
    * - DR13
      - A perfect model can still differ from the transistors by 0.75 LSB.
      - medium
@@ -181,8 +183,8 @@ Revision 2 (DR14 to DR18)
        about 2) on a wide lvt (240/2 a unit), the copy two units. Moderate
        inversion was rejected because gm/I <= 12 needs L >= 12.5 um and puts
        VN at 0.48 V at ff_hot.
-     - Bench ``offset`` (row offset, 30 samples, and OFFSET_300); ``make
-       headroom``; ``make ring-study``.
+     - Bench ``offset`` (row offset, 30 samples); ``make headroom``; ``make
+       ring-study``. The 300-sample run is not run yet.
    * - DR15
      - A ring starved through its rail follows its devices' thresholds, so
        its gain may rise 30 to 50 % at ff_hot.
@@ -196,7 +198,10 @@ Revision 2 (DR14 to DR18)
        wake-up.
      - high
      - In power-down VG is held at VSSA and the first stage is a NAND with
-       EN, so the ring wakes at full supply and charges VG up itself.
+       EN, so the ring wakes at full supply and charges VG up itself. With
+       the sink's VN late behind the bias boost, the ring still pumps VG too
+       high at ss_cold and s is 0.85 us: wake_up is missed there (2.10 us)
+       and listed in signoff/pending with its fix (doc/notes/wake-pilot.md).
      - Bench ``wake`` at every corner, with s from the ring edges.
    * - DR17
      - EN 10 ns either side of an edge tests one phase modulo the period.

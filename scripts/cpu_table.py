@@ -19,10 +19,9 @@ def gather(folder):
         bench, run = parts[-3], parts[-2]
         corner = re.sub(r"_sample_\d+$", "", run)
         times = [float(value) for value in ANALYSIS.findall(log.read_text(errors="replace"))]
-        if not times:
-            raise SystemExit(f"cpu_table: {log} holds no analysis time, so that run did not finish")
         group = "/".join(parts[:-3])
-        rows[(group, bench, corner, run != corner)].append(sum(times))
+        # a deck that runs its analyses from .control without rusage prints no time
+        rows[(group, bench, corner, run != corner)].append(sum(times) if times else None)
     return rows
 
 
@@ -31,6 +30,7 @@ def main(argv=None):
     arguments.add_argument("folders", nargs="+", help="signoff run folders, such as build/signoff/lunro")
     options = arguments.parse_args(argv)
     total = 0.0
+    unreported = 0
     print("| folder | bench | corner | runs | CPU s |")
     print("|---|---|---|---|---|")
     for folder in options.folders:
@@ -40,9 +40,13 @@ def main(argv=None):
         for (group, bench, corner, samples), times in sorted(gather(folder).items()):
             where = f"{Path(folder).name}/{group}" if group else Path(folder).name
             label = f"{corner}, samples" if samples else corner
-            print(f"| {where} | {bench} | {label} | {len(times)} | {sum(times):.0f} |")
-            total += sum(times)
-    print(f"\ntotal: {total:.0f} CPU s, {total / 60:.1f} CPU min")
+            known = [time for time in times if time is not None]
+            missing = len(times) - len(known)
+            shown = f"{sum(known):.0f}" + (f" ({missing} runs print no time)" if missing else "")
+            print(f"| {where} | {bench} | {label} | {len(times)} | {shown} |")
+            total += sum(known)
+            unreported += missing
+    print(f"\ntotal: {total:.0f} CPU s, {total / 60:.1f} CPU min" + (f", {unreported} runs without a time" if unreported else ""))
     return 0
 
 

@@ -2,11 +2,14 @@
 
 These runs are make targets, made once on the drawn and extracted core (the
 bias, restorers and window as schematic) and recorded here. None of them is
-part of CI.
+part of CI. The overrange and IREF runs were made on the tree of commit
+9d3d05a but with the bias pilot at six fingers, a trial since reverted
+(wake-pilot.md); the pilot acts only in the first 0.2 us after EN and bears on
+neither figure.
 
 ## Overrange at ff_hot (DR9)
 
-`make overrange` on commit COMMIT_RUNS: VFB = VREF + 0.5 V and then VREF - 0.5 V,
+`make overrange`: VFB = VREF + 0.5 V and then VREF - 0.5 V,
 four codes each after the sample that spans each step.
 
 | input | codes | VALID | fastest ring |
@@ -19,7 +22,7 @@ the counters are timed for.
 
 ## IREF 1 us late (DR8)
 
-`make iref-late` on commit COMMIT_RUNS: EN at 20 ns, IREF at 1.02 us, dV = +60 mV.
+`make iref-late`: EN at 20 ns, IREF at 1.02 us, dV = +60 mV.
 
 | corner | VALID before IREF | WIN_HI, WIN_LO before IREF | VALID rises | at 3.55 us |
 |---|---|---|---|---|

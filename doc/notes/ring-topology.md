@@ -41,9 +41,17 @@ switch and starve device and is charged every cycle, so a ring near 90 MHz
 would need about 50 uA a ring and diodes of the same current density. The
 first cut's small devices are fast but are what caused the offset.
 
+The comparison was made with the ring at the branch current and 4 pF on VG,
+before the core was drawn. The drawn wiring later halved the ring frequency,
+so the ring now runs at twice the branch current with 7.5 pF on VG
+(ring-current-doubled.md); its gain over corners is read from the offset bench
+on the extracted core (kadc_khz_mv).
+
 Two risks of A were checked in the macro's own benches. The rail VG must come
 down at every wake-up (DR16): in power-down VG is held at VSSA, not VDDA, so
 the ring starts at full supply and charges VG up to its operating point
 itself, and the first stage is a NAND with EN so that the ring stops at its
-rails in power-down without a fight. Every falling edge dumps about 24 fC into
-VG, which the 4 pF holds to 2.4 to 2.8 mV peak to peak (FC1, ring_kick row).
+rails in power-down without a fight. That is not enough at ss_cold, where the
+wake-up is still late (wake-pilot.md). Every falling edge dumps about 45 fC into
+VG, which the capacitor holds to 2.3 mV peak to peak or less (FC1, ring_kick
+row).
