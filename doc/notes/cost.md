@@ -1,65 +1,69 @@
 # Simulation cost
 
-One simulated microsecond of the whole macro costs far more than the 40 CPU
-seconds that the plan budgeted. The figures below are ngspice's own "Total
-analysis time" from the logs of `signoff run signoff/lunro.toml`, made by
-`.ci/run` in a clean clone of commit 7851898 on this 8-core machine on
-2026-12-19. About twelve ngspice runs shared the eight cores during that run,
-so an unloaded machine will be somewhat faster.
+The budget for the whole of CI is 180 CPU-minutes of simulation, so that eight
+cores finish in about 30 minutes and two within CI's 120. It is not met yet.
 
-| bench | corner | simulated | CPU | per us |
+## The CI run of commit 0003898
+
+`.ci/run` in a fresh clone with an empty HOME took 2,394 s of wall time on this
+8-core machine (19:52 to 20:32 on 2026-12-20). Two niced simulations of our own
+ran beside it (`make crossed` and `make ripple-counters`), so the wall time and
+the CPU figures are somewhat above those of a quiet machine. The table is
+ngspice's "Total analysis time" of every run, made by
+`python3 scripts/cpu_table.py build/signoff/lunro build/signoff/lunro_core` in
+that clone:
+
+| folder | bench | corner | runs | CPU s |
 |---|---|---|---|---|
-| convert9 (whole macro, logic in d_cosim) | tt | 25.1 us | 4441 s | 177 s |
-| convert5 (whole macro, logic in d_cosim) | tt | 15.1 us | 3471 s | 230 s |
-| convert5 | ss_cold | 15.1 us | 3143 s | 208 s |
-| ripple (whole macro, logic in d_cosim) | tt | 11.1 us | 2477 s | 223 s |
-| ripple | ss_cold | 11.1 us | 2120 s | 191 s |
-| ripple | ff_hot | 11.1 us | 2537 s | 229 s |
-| window (whole macro, no logic) | tt | 10.8 us | 1337 s | 124 s |
-| window | ss_cold | 10.8 us | 1250 s | 116 s |
-| window | ff_hot | 10.8 us | 933 s | 86 s |
-| power (whole macro, no logic) | tt | 3.2 us | 242 s | 75 s |
-| power | ff_hot | 3.2 us | 198 s | 62 s |
-| offset (no window, no logic), 30 samples | tt | 1.45 us | 115 to 186 s | 79 to 128 s |
+| lunro/spec | convert5 | ff_hot | 1 | 1013 |
+| lunro/spec | convert5 | ss_cold | 1 | 936 |
+| lunro/spec | convert5 | tt | 1 | 998 |
+| lunro/spec | convert9 | tt | 1 | 1729 |
+| lunro/spec | offset | ff_hot | 1 | 63 |
+| lunro/spec | offset | ss_cold | 1 | 56 |
+| lunro/spec | offset | tt | 1 | 71 |
+| lunro/spec | offset | tt, samples | 30 | 1701 |
+| lunro/spec | power | ff_hot | 1 | 70 |
+| lunro/spec | power | tt | 1 | 63 |
+| lunro/spec | ripple | ff_hot | 1 | 824 |
+| lunro/spec | ripple | ss_cold | 1 | 754 |
+| lunro/spec | ripple | tt | 1 | 789 |
+| lunro/spec | startup | ff_hot | 1 | 0 (1 runs print no time) |
+| lunro/spec | startup | ss_cold | 1 | 0 (1 runs print no time) |
+| lunro/spec | startup | tt | 1 | 0 (1 runs print no time) |
+| lunro/spec | wake | ff_hot | 1 | 949 |
+| lunro/spec | wake | ss_cold | 1 | 941 |
+| lunro/spec | wake | tt | 1 | 963 |
+| lunro/spec | window | ff_hot | 1 | 425 |
+| lunro/spec | window | ss_cold | 1 | 384 |
+| lunro/spec | window | tt | 1 | 370 |
+| lunro_core | faults | core_cap_net | 1 | 0 (1 runs print no time) |
+| lunro_core/spec | core5 | ff_hot | 1 | 244 |
+| lunro_core/spec | core5 | ss_cold | 1 | 222 |
+| lunro_core/spec | core5 | tt | 1 | 225 |
 
-The convert5 run at ff_hot did not finish within its 60-minute limit in that
-run, so the ff_hot cost of the whole macro with its logic is taken from ripple,
-which runs the same circuit and logic.
+total: 13790 CPU s, 229.8 CPU min, 4 runs without a time
 
-Where the time goes, from scratch copies of the convert9 deck over its first
-0.4 us at tt (ngspice's iteration counts):
+The startup deck ran its two transients from `.control` without `rusage`, so
+it printed no time; it now does. Its two runs a corner take about a minute
+each. The lunro_core configuration's fault adds one LVS (seconds).
 
-| change | CPU for 0.4 us | time points |
-|---|---|---|
-| as first written, 10 pF decoupling | 94 to 99 s | 14,404 |
-| 100 pF decoupling on each supply | 52 s | 6,818 |
-| 200 pF | 45 s | 6,829 |
-| ideal supplies (reference only) | 44 s | 6,761 |
-| bias and window replaced by stand-ins (10 pF) | 37 s | 13,778 |
+The whole is about 233 CPU-minutes with the startup runs, 30 % over the budget. On two cores that is
+close to two hours, beyond what CI allows.
 
-The package inductance rang against the 10 pF decoupling at about 1.6 GHz on
-every restorer edge, which doubled the time points, so the macro now has
-100 pF on each supply. The rest is device count: the bias and window add
-about 110 transistors to the 100 of the rings, pair and restorers, and every
-one of them is evaluated at every time point because the supplies move a
-little at each ring edge. The d_cosim bridges add time points at each ring
-edge as well (about 1.8 times the points of the same deck without them).
+## Where it goes and what was done
 
-On a quieter machine the same circuits cost about half as much. The wake
-bench (whole macro with its logic, 14.6 us) took 1297 s at tt, 1122 s at
-ss_cold and 1248 s at ff_hot, 77 to 89 s a microsecond, in
-`signoff sim signoff/lunro.toml wake --corner tt,ss_cold,ff_hot` on commit
-e3b9b44 with only four simulations running. convert5 at ff_hot took 1281 s for
-15.1 us (85 s a microsecond) in `signoff sim signoff/lunro.toml convert5 --corner
-ff_hot` at the same time.
+| change | effect |
+|---|---|
+| the extracted core with each transistor's fingers merged (scripts/merge_fingers.py) | Magic writes every finger as a device, 284 of them; merged there are 46, and the offset bench went from 133 to 40 CPU-s |
+| reltol = 1e-4 at a 0.1 ns maximum step (doc/notes/timestep.md) | about 30 % more than reltol = 1e-3, which read the gain 3 % low; a 0.05 ns step would cost 70 % more |
+| settling before the first level cut by 1.5 us in convert9 and convert5, by 1 us in ripple, to 0.8 us in power | about 10 % of those benches |
+| the offset bench's windows 0.45 us after each step | 12 % more than before, needed because the rings settle with a time constant near 0.1 us |
+| no circuit fault in lunro.toml yet | a fault on a window row would rerun the window bench at three corners, about 20 CPU-minutes |
 
-What we changed to fit CI: 100 pF decoupling, `bypass=1` among the simulator
-options (13 % in the scratch runs), the offset bench without the window, and
-the wake bench with both EN phases in one 14.6 us transient in place of two
-of 11.6 and 12.1 us. Run A took about 75 minutes of wall time, bounded by
-convert9, with its wake runs stopped early to make room for the new wake bench
-and with other simulations on the machine. At the quieter rate the whole set
-of benches is about 300 CPU minutes, so CI needs most of the 8 cores for about
-45 minutes. On a 2-core machine it would not fit the CI time. The next step is
-the one the plan names: a lower f0 within the gain budget, and fewer devices
-on the ring nodes and in the bias and window.
+The conversion benches with the logic in d_cosim cost 70 CPU-s a simulated
+microsecond on the extracted core, and they hold two thirds of the total. What
+is left to take out, in order: the wake bench's final code over 8 codes in
+place of 16 (4 us of 15.6), a shorter ripple lead-in, and the remaining
+settling in convert5 and core5. The model bench, the logic bench and the model
+fault still have to fit in as well.

@@ -30,4 +30,23 @@ slow die at 1.98 V is just outside the plan's 25 % for the crossed corners. It
 is listed in signoff/pending; the plan's answer is a gain lock (a replica ring
 counted against CLK that scales both ring currents) in a later release.
 
-CROSSED_REST
+## Startup and window
+
+| corner | startup ratio | WIN_HI rise, fall (mV) | WIN_LO rise, fall (mV) |
+|---|---|---|---|
+| ss_cold_hv | 1.0001 | 59.6, 41.4 | -59.5, -41.5 |
+| ss_cold_hv_rlow | 1.0004 | 48.4, 32.2 | -48.3, -32.2 |
+| ff_hot_lv | 1.0004 | 58.0, 38.3 | -58.2, -38.4 |
+| ff_hot_lv_rhigh | 1.0010 | no trip | no trip |
+
+At ff_hot_lv_rhigh neither flag trips on the bench's ramp to +-65 mV. The
+window compares copies of the branch currents, so its trip in millivolts
+follows the pair's gain, 17 % low there, and moves past 65 mV. It is listed in
+signoff/pending; the same gain lock would hold it.
+
+## Not run
+
+`make crossed` stops at the first bench that reads no value, so convert5 was
+not run at the crossed corners in this session. The gain from the offset bench
+above stands in for it: with KADC 26 % high the code at +30 mV would read about
+2.5 plus the phase residue, still inside the row, but that is an estimate.
