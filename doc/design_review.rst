@@ -214,8 +214,8 @@ Revision 2 (DR14 to DR18)
      - high
      - Shorter settling in every bench, reltol = 1e-4 at a 0.1 ns step in
        place of a smaller step, the extracted core simulated with its fingers
-       merged (three times cheaper), the circuit fault aimed at the offset
-       bench's kick row.
+       merged (three times cheaper). Not closed: CI costs about 233
+       CPU-minutes, listed in signoff/pending.
      - ``doc/notes/cost.md``.
 
 Review of the first cut (FC1 to FC5)
