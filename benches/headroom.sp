@@ -14,8 +14,8 @@ foreach level -0.240 -0.180 -0.120 -0.060 0 0.060 0.120 0.180 0.225
   alter vdv dc = $level
   op
   let dv_mv = $level * 1000
-  let vsd_pair_a = v(xdut.xcore.xpair.sa) - v(xdut.xcore.xpair.da)
-  let vsd_pair_b = v(xdut.xcore.xpair.sb) - v(xdut.xcore.xpair.db)
+  let vsd_pair_a = v(xdut.xcore.xpair.sa) - v(xdut.vna)
+  let vsd_pair_b = v(xdut.xcore.xpair.sb) - v(xdut.vnb)
   let vsd_tail_b = v(vdda) - v(xdut.xcore.xpair.sb)
   let casc_margin_a = v(xdut.xcore.xpair.ta) - v(xdut.xcore.xpair.sa) - @m.xdut.xcore.xpair.xmca.msky130_fd_pr__pfet_01v8[vdsat]
   let casc_margin_b = v(xdut.xcore.xpair.tb) - v(xdut.xcore.xpair.sb) - @m.xdut.xcore.xpair.xmcb.msky130_fd_pr__pfet_01v8[vdsat]
