@@ -1,16 +1,7 @@
 lunro core5: the drawn core with the bias, codes from the ring edges at five inputs within 30 mV
-.include ../spice/lunro_core.spice
-.include ../spice/lunro_restorer.spice
-.include ../spice/lunro_decap.spice
 .include supplies.spice
 .include loads.spice
-
-xbias iref en vbp vbpc vbn vdda vssa lunro_bias
-xcore vfb vref vbp vbpc en ta1 ta2 tb1 tb2 vna vnb vdda vssa lunro_core
-xresa ta1 ta2 cka_r vdda vddd vssa vssd lunro_restorer
-xresb tb1 tb2 ckb_r vdda vddd vssa vssd lunro_restorer
-xdecap vdda vddd vssa vssd lunro_decap
-cvbn vbn vssa 50f
+.include core_circuit.spice
 
 * CLK only marks the 500 ns windows; no logic runs here
 vrail rail 0 {vdd}

@@ -1,16 +1,9 @@
 lunro offset: ring difference at dV = 0 over the slope from +-15 mV, one mismatch sample
-.include ../spice/lunro_core.spice
-.include ../spice/lunro_decap.spice
 .include supplies.spice
 .include loads.spice
 
 * pair, rings, restorers and bias; the window does not bear on the offset
-xbias iref en vbp vbpc vbn vdda vssa lunro_bias
-xcore vfb vref vbp vbpc en ta1 ta2 tb1 tb2 vna vnb vdda vssa lunro_core
-xresa ta1 ta2 cka_r vdda vddd vssa vssd lunro_restorer
-xresb tb1 tb2 ckb_r vdda vddd vssa vssd lunro_restorer
-xdecap vdda vddd vssa vssd lunro_decap
-cvbn vbn vssa 50f
+.include core_circuit.spice
 
 vrail rail 0 {vdd}
 vclk clk_src 0 0

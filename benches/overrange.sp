@@ -26,5 +26,7 @@ save clk cka ckb valid code0 code1 code2 code3 code4 dv
 run
 wrdata lunro.dat v(clk) v(cka) v(ckb) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(dv)
 rusage time
+* ngspice -b would run the .tran again for the .meas lines after this block
+quit
 .endc
 .end

@@ -11,7 +11,7 @@ vrst rst_src 0 pwl(0 0 100n 0 100.5n {vddd})
 vdv dv 0 -0.120
 evfb vfb_src vref_src dv 0 1
 
-.tran 0.1n 15.56u 0 0.1n
+.tran 0.1n 10.56u 0 0.1n
 .control
 set num_threads=1
 set wr_singlescale

@@ -197,11 +197,12 @@ Revision 2 (DR14 to DR18)
      - VG must be pulled down by about 1 V through its capacitor at every
        wake-up.
      - high
-     - In power-down VG is held at VSSA and the first stage is a NAND with
-       EN, so the ring wakes at full supply and charges VG up itself. With
-       the sink's VN late behind the bias boost, the ring still pumps VG too
-       high at ss_cold and s is 0.85 us: wake_up is missed there (2.10 us)
-       and listed in signoff/pending with its fix (doc/notes/wake-pilot.md).
+     - VG is held at VSSA and the first stage is a NAND with run, so the
+       ring starts at full supply and charges VG up itself. At first run was
+       EN, and with VN late behind the bias the rings pumped VG too high at
+       ss_cold (s = 0.85 us, wake_up 2.10 us). Now both loads are precharged
+       and run waits for a detector on their common mode: s is 0.47, 0.57
+       and 0.51 us (doc/notes/wake-pilot.md, doc/notes/wake-precharge.md).
      - Bench ``wake`` at every corner, with s from the ring edges.
    * - DR17
      - EN 10 ns either side of an edge tests one phase modulo the period.

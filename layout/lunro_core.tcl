@@ -121,11 +121,13 @@ proc mos {model w l nf cx cy nets {flip 0}} {
             pin $g m2 $cx $cx $ybar
             if {[string match *nfet* $model] && $s ne $b} { set b "" }
         } else {
-            rect m2 [expr {$xd - 1.0}] [expr {$cy - 0.2}] $xd [expr {$cy + 0.2}]
-            rect m2 $xs [expr {$cy - 0.2}] [expr {$xs + 1.0}] [expr {$cy + 0.2}]
+            # The bars are as tall as a via pad, because a riser that lands just
+            # beside the contact's own pad would otherwise leave a metal2 notch.
+            rect m2 [expr {$xd - 1.0}] [expr {$cy - 0.22}] $xd [expr {$cy + 0.22}]
+            rect m2 $xs [expr {$cy - 0.22}] [expr {$xs + 1.0}] [expr {$cy + 0.22}]
             pin $d m2 [expr {$xd - 0.78}] $xd $cy
             pin $s m2 $xs [expr {$xs + 0.78}] $cy
-            rect m2 [expr {$xd - 1.0}] [expr {$ybar - 0.2}] [expr {$xs + 1.0}] [expr {$ybar + 0.2}]
+            rect m2 [expr {$xd - 1.0}] [expr {$ybar - 0.22}] [expr {$xs + 1.0}] [expr {$ybar + 0.22}]
             pin $g m2 [expr {$xd - 0.78}] [expr {$xs + 0.78}] $ybar
         }
 
@@ -255,6 +257,26 @@ set hold_b [list mos $P 0.42 0.15 1 {tb EN VDDA VDDA}]
 set casc_a [list mos $P 10 1 3 {sa VBPC ta VDDA}]
 set casc_b [list mos $P 10 1 3 {sb VBPC tb VDDA}]
 
+# Wake-up beside the cascodes. The precharge sources, their switches and the
+# detector halves are mirrored like the cascodes, so that VNA and VNB see the
+# same wiring, and the gates that make run and pre_b stand at the row ends.
+set precharge_a [list mos $P 10 1 3 {pra VBP VDDA VDDA}]
+set precharge_b [list mos $P 10 1 3 {prb VBP VDDA VDDA}]
+set switch_a [list mos $P 2 0.15 1 {VNA pre_b pra VDDA}]
+set switch_b [list mos $P 2 0.15 1 {VNB pre_b prb VDDA}]
+set detector_a [list mos $NL 4 2 1 {vnlow VNA VSSA VSSA}]
+set detector_b [list mos $NL 4 2 1 {vnlow VNB VSSA VSSA}]
+set run_nor [list \
+    [list mos $P 0.42 0.15 1 {run_mid vnlow VDDA VDDA}] [list mos $P 0.42 0.15 1 {run en_b run_mid VDDA}] \
+    [list mos $N 0.42 0.15 1 {run vnlow VSSA VSSA}] [list mos $N 0.42 0.15 1 {run en_b VSSA VSSA}]]
+set precharge_nand [list \
+    [list mos $P 0.42 0.15 1 {pre_b EN VDDA VDDA}] [list mos $P 0.42 0.15 1 {pre_b vnlow VDDA VDDA}] \
+    [list mos $N 0.42 0.15 1 {pre_b EN pre_mid VSSA}] [list mos $N 0.42 0.15 1 {pre_mid vnlow VSSA VSSA}]]
+set enable_inverter [list \
+    [list mos $N 0.42 0.15 1 {en_b EN VSSA VSSA}] [list mos $P 0.42 0.15 1 {en_b EN VDDA VDDA}]]
+set detector_pulls [list \
+    [list mos $P 0.84 8 1 {vnlow VBP VDDA VDDA}] [list mos $P 0.42 0.15 1 {vnlow EN VDDA VDDA}]]
+
 # input pair, four units a side over two rows, dummies at the ends
 set pair_a [list mos $P 10 0.5 4 {VNA VREF sa well}]
 set pair_b [list mos $P 10 0.5 4 {VNB VFB sb well}]
@@ -289,8 +311,8 @@ set group_b [list $load_dummy $copy_b $load_b $copy_b $load_dummy]
 set rows [list \
     [list down c0 $hold_a $tail_dummy $tail_a $tail_b $tail_dummy $hold_b] \
     [list up c0 $tail_dummy $tail_b $tail_a $tail_dummy] \
-    [list down c1 $casc_a $casc_b] \
-    [list up c1 $casc_b $casc_a] \
+    [list down c1 {*}$run_nor $precharge_a $casc_a $casc_b $precharge_b {*}$precharge_nand] \
+    [list up c1 {*}$enable_inverter $detector_a $switch_a $casc_b $casc_a $switch_b $detector_b {*}$detector_pulls] \
     [list up c2 $pair_dummy $pair_a $pair_b $pair_a $pair_b $pair_dummy] \
     [list down c3 $pair_dummy $pair_b $pair_a $pair_b $pair_a $pair_dummy] \
     [list up c3 {*}$resistors] \
@@ -311,14 +333,14 @@ set rows [list \
 # closes over a short wire. Stage e is the enable half of the first stage.
 set stage_order {e 2 1 3 4 5}
 set stages [dict create \
-    e [list [list mos $P 0.42 0.15 1 {@n1 EN VDDA VDDA}] [list mos $N 4 0.15 1 {@n1s EN @vg VSSA}]] \
+    e [list [list mos $P 0.42 0.15 1 {@n1 run VDDA VDDA}] [list mos $N 4 0.15 1 {@n1s run @vg VSSA}]] \
     1 [list [list mos $P 3 0.6 1 {@n1 @n5 VDDA VDDA}] [list mos $N 1.5 0.6 1 {@n1 @n5 @n1s VSSA}]]]
 foreach {stage in out} {2 n1 n2 3 n2 t1 4 t1 t2 5 t2 n5} {
     dict set stages $stage [list [list mos $P 3 0.6 1 "@$out @$in VDDA VDDA"] [list mos $N 1.5 0.6 1 "@$out @$in @vg VSSA"]]
 }
 set ring_devices [list \
-    [list mos $P 0.42 0.15 1 {@enb EN VDDA VDDA}] [list mos $N 0.42 0.15 1 {@enb EN VSSA VSSA}] \
-    [list mos $N 2 0.15 1 {@vg @enb VSSA VSSA}]]
+    [list mos $P 0.42 0.15 1 {@runb run VDDA VDDA}] [list mos $N 0.42 0.15 1 {@runb run VSSA VSSA}] \
+    [list mos $N 2 0.15 1 {@vg @runb VSSA VSSA}]]
 foreach stage $stage_order { lappend ring_devices {*}[dict get $stages $stage] }
 set ring_upper [string map {@ a_} $ring_devices]
 lappend ring_upper skip
@@ -334,10 +356,10 @@ set slot [expr {ceil(($slot + $slot_space) * 100.0) / 100.0}]
 set slotted {c6a c6b}
 lappend rows [list up c6a {*}$ring_upper] [list down c6b {*}$ring_lower] [list up c7 {caps {a_vg VDDA}} {caps {b_vg VDDA}}]
 
-# ring nodes to their ring's channel, supplies and rails beyond the rows
+# ring nodes to their ring's channel, supplies, rails and run beyond the rows
 set divert [dict create]
 foreach {row beyond} {{up c6a} c5 {down c6b} c7} {
-    foreach net {VDDA VSSA EN a_vg b_vg} { dict set divert "$row $net" $beyond }
+    foreach net {VDDA VSSA run a_vg b_vg} { dict set divert "$row $net" $beyond }
     foreach item [concat $ring_upper $ring_lower] {
         foreach net [item_nets $item] {
             if {[dict exists $divert "$row $net"]} continue
@@ -370,7 +392,7 @@ foreach row $rows {
 # The A and B nets of a pair take neighbouring tracks and spines on either side.
 # Nets reached only from the row above take the top tracks and nets reached
 # only from below the bottom ones, so that few risers cross.
-set partners {VNA VNB VREF VFB sa sb ta tb las lbs a_src b_src a_vg b_vg}
+set partners {VNA VNB VREF VFB sa sb ta tb pra prb las lbs a_src b_src a_vg b_vg}
 proc pair_key {net} {
     global partners
     set i [lsearch -exact $partners $net]

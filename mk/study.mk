@@ -16,10 +16,14 @@ ring-study:
 	signoff sim $(STUDY) ring_block_first --corner tt --samples 30
 
 # each block's shortest bench, and convert5, at the crossed corners
+# A bench that fails at one corner does not stop the others; make fails at the end.
 crossed: logic
+	status=0; \
 	for bench in offset startup window convert5; do \
-		signoff sim $(STUDY) $$bench --corner $(CROSSED_CORNERS) --samples 0 || exit 1; \
-	done
+		signoff sim $(STUDY) $$bench --corner $(CROSSED_CORNERS) --samples 0 \
+			--out build/signoff/crossed.$$bench || status=1; \
+	done; \
+	exit $$status
 
 .PHONY: overrange iref-late ripple-counters offset-300
 

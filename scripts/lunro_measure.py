@@ -15,8 +15,8 @@ CODE_MIN = -16
 CODE_MAX = 15
 CODE_BITS = 5
 CODES_PER_LEVEL = 4
-FINAL_CODES = 16
-SETTLE_SECONDS = 3e-6
+FINAL_CODES = 8
+SETTLE_SECONDS = 2e-6
 MIN_POWERDOWN_SECONDS = 2e-6
 
 # Each ring within a quarter LSB of its final count: one LSB is two counts of

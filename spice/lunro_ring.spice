@@ -1,5 +1,5 @@
 * lunro_ring: five inverters between VDDA and a ground rail VG, starved by one sink
-.subckt lunro_ring VN EN T1 T2 VDDA VSSA
+.subckt lunro_ring VN RUN T1 T2 VDDA VSSA
 
 * sink: a degenerated copy of the pair's load at twice its current, the one matched path
 * of the ring current; two load units side by side
@@ -15,21 +15,21 @@ xcg2 vg VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcg3 vg VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcg4 vg VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* first stage is a NAND with EN, so the ring stops at its rails without a fight
+* first stage is a NAND with RUN, so the ring stops at its rails without a fight
 xp1 n1 n5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xp1en n1 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp1en n1 RUN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xn1 n1 n5 n1s VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xn1en n1s EN vg VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn1en n1s RUN vg VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs2 n1 n2 vg VDDA VSSA lunro_ring_stage
 * the restorer's taps are the outputs of stages 3 and 4
 xs3 n2 T1 vg VDDA VSSA lunro_ring_stage
 xs4 T1 T2 vg VDDA VSSA lunro_ring_stage
 xs5 T2 n5 vg VDDA VSSA lunro_ring_stage
 
-* power-down: VG to VSSA, so the ring wakes at full supply and charges VG up itself
-xmen enb EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmep enb EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmvg vg enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* held: VG to VSSA, so the ring starts at full supply and charges VG up itself
+xmen runb RUN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmep runb RUN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmvg vg runb VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends lunro_ring
 
 .subckt lunro_ring_stage IN OUT VG VDDA VSSA

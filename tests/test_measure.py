@@ -446,11 +446,11 @@ def test_wake_figures_direct():
     assert figures["valid_bad_codes"] == 1
 
 
-def test_wake_final_is_the_last_sixteen_codes():
-    assert measure.final_code(np.arange(40) * 1e-6, [0] * 24 + [1] * 8 + [2] * 8, 0.5e-6) == 2
-    assert measure.final_code(np.arange(40) * 1e-6, [0] * 24 + [1] * 8 + [2] * 8, 30.5e-6 - 16e-6) == 2
-    with pytest.raises(measure.MeasureError, match="15 codes"):
-        measure.final_code(np.arange(40) * 1e-6, [2] * 40, 21.5e-6)
+def test_wake_final_is_the_last_eight_codes():
+    assert measure.final_code(np.arange(40) * 1e-6, [0] * 32 + [2] * 8, 0.5e-6) == 2
+    assert measure.final_code(np.arange(40) * 1e-6, [0] * 32 + [2] * 8, 29.5e-6) == 2
+    with pytest.raises(measure.MeasureError, match="7 codes"):
+        measure.final_code(np.arange(40) * 1e-6, [2] * 40, 30.5e-6)
 
 
 def test_wake_until_judges_the_first_wake_up_against_the_final_of_the_run():
@@ -479,9 +479,9 @@ def test_wake_until_before_any_code_fails():
 
 
 def test_wake_fails_without_settled_codes(tmp_path, capsys):
-    path = wake_run(tmp_path / "lunro.dat", WAKE_CODES, WAKE_VALID, end_sample=20)
+    path = wake_run(tmp_path / "lunro.dat", WAKE_CODES, WAKE_VALID, end_sample=10)
     code, _, err = run_main(["wake", "--file", str(path)], capsys)
-    assert code != 0 and "15 codes" in err
+    assert code != 0 and "7 codes" in err
     with pytest.raises(measure.MeasureError, match="not within 1 LSB"):
         measure.wake_figures(np.arange(20) * 1e-6, [0] * 10 + [3, -3] * 5, [1] * 20, 0.0, 0)
 
@@ -626,7 +626,7 @@ def test_wake_fails_on_missing_or_broken_ring_and_enable(tmp_path, capsys):
         "no_en": ({"drop": ["v(en)"]}, "no column v(en)"),
         "no_ckb": ({"drop": ["v(ckb)"]}, "no column v(ckb)"),
         "stopped_first": ({"stop_ring": ("B", 0)}, "wake-up 1 at 5.1e-07 s, ring B: 0 ring edges"),
-        "stopped_last": ({"stop_ring": ("A", 1)}, "ring A: 0 ring edges from 8.49e-06 s to the end"),
+        "stopped_last": ({"stop_ring": ("A", 1)}, "ring A: 0 ring edges from 7.49e-06 s to the end"),
         "unsettled": ({"rings": {"A": (40.0, 800e-9), "B": (2.0, 50e-9)}}, "still more than 0.5"),
     }
     for name, (options, message) in cases.items():

@@ -1,0 +1,11 @@
+* lunro core circuit: bias, drawn core, both restorers, decap and the VBN load
+.include ../spice/lunro_core.spice
+.include ../spice/lunro_restorer.spice
+.include ../spice/lunro_decap.spice
+
+xbias iref en vbp vbpc vbn vdda vssa lunro_bias
+xcore vfb vref vbp vbpc en ta1 ta2 tb1 tb2 vna vnb vdda vssa lunro_core
+xresa ta1 ta2 cka_r vdda vddd vssa vssd lunro_restorer
+xresb tb1 tb2 ckb_r vdda vddd vssa vssd lunro_restorer
+xdecap vdda vddd vssa vssd lunro_decap
+cvbn vbn vssa 50f

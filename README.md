@@ -108,10 +108,15 @@ of ten of them, which is what brought the offset from 35 mV to under 2 mV
 about 2 mV, and the ring answers a change of current with a time constant near
 0.1 us.
 
-In power-down VG is held at VSSA, and the first stage of each ring is a NAND
-with EN, so the ring stops at its rails without a fight and wakes at full
-supply, charging VG up itself. A cross-coupled pmos-input level shifter on two
-adjacent taps restores each ring onto VDDD.
+The first stage of each ring is a NAND with a signal run, and VG is held at
+VSSA while run is low, so the ring stops at its rails without a fight and
+starts at full supply, charging VG up itself. At wake-up, two pfets on VBP
+charge VNA and VNB at about four times the branch current until a detector on
+the loads' common mode trips, about 70 mV below its final value, and only then
+does run rise. A ring that ran while its sink was still off would pump VG up
+and stall, and it took 0.85 us to recover at ss_cold
+(`doc/notes/wake-precharge.md`). A cross-coupled pmos-input level shifter on
+two adjacent taps restores each ring onto VDDD.
 
 The core (pair, tail, loads, sinks, rail capacitors and both rings) is drawn by
 `layout/lunro_core.tcl` from the kit's device generators (`make layout`); the

@@ -3,8 +3,11 @@
 The locked corners pair a slow die with low supply and high resistance, and a
 fast die with high supply and low resistance. `make crossed` runs each block's
 shortest bench and convert5 once at the crossings, on the drawn and extracted
-core with the bias, restorers and window as schematic (study/crossed.toml,
-commit 0003898, 2026-12-20):
+core with the bias, restorers and window as schematic (study/crossed.toml).
+The figures below are from the working tree that became the commit "Loads
+precharged at wake-up" (2026-12-20), with the wake-up circuit and the window
+bench's longer ramps. The first run, on commit 0003898, read the same gains
+within 0.7 %.
 
 | corner | process | temperature | supply | resistors and capacitors |
 |---|---|---|---|---|
@@ -17,15 +20,17 @@ commit 0003898, 2026-12-20):
 
 | corner | KADC (kHz/mV) | against 266.7 | offset (mV, no mismatch) | worst kick (mV) | ring A at dV = 0 |
 |---|---|---|---|---|---|
-| ss_cold_hv | 266.0 | -0.3 % | 0.73 | 2.3 | 94.6 MHz |
-| ss_cold_hv_rlow | 336.3 | +26.1 % | 0.42 | 2.4 | 94.6 MHz |
-| ff_hot_lv | 277.9 | +4.2 % | 0.35 | 1.8 | 103.0 MHz |
-| ff_hot_lv_rhigh | 221.0 | -17.1 % | 0.56 | 1.5 | 102.4 MHz |
+| ss_cold_hv | 266.3 | -0.1 % | 0.84 | 2.4 | 94.9 MHz |
+| ss_cold_hv_rlow | 336.6 | +26.2 % | 0.55 | 2.4 | 94.8 MHz |
+| ff_hot_lv | 277.3 | +4.0 % | 0.81 | 2.1 | 104.8 MHz |
+| ff_hot_lv_rhigh | 219.6 | -17.7 % | 0.50 | 1.8 | 104.9 MHz |
+
+266.7 kHz/mV is two counts a code (4 MHz of ring difference for 15 mV).
 
 The rings' own gain barely moves (ring-topology.md), so the converter's gain
 follows the degeneration: res_high_po is 15 % low or 14 % high at its corners
 and moves by a further 4 to 6 % with temperature. Where the resistors go
-against the transistors the gain moves by -17 and +26 %, and the low-resistance
+against the transistors the gain moves by -18 and +26 %, and the low-resistance
 slow die at 1.98 V is just outside the plan's 25 % for the crossed corners. It
 is listed in signoff/pending; the plan's answer is a gain lock (a replica ring
 counted against CLK that scales both ring currents) in a later release.
@@ -34,19 +39,38 @@ counted against CLK that scales both ring currents) in a later release.
 
 | corner | startup ratio | WIN_HI rise, fall (mV) | WIN_LO rise, fall (mV) |
 |---|---|---|---|
-| ss_cold_hv | 1.0001 | 59.6, 41.4 | -59.5, -41.5 |
-| ss_cold_hv_rlow | 1.0004 | 48.4, 32.2 | -48.3, -32.2 |
-| ff_hot_lv | 1.0004 | 58.0, 38.3 | -58.2, -38.4 |
-| ff_hot_lv_rhigh | 1.0010 | no trip | no trip |
+| ss_cold_hv | 1.0001 | 59.7, 41.3 | -59.6, -41.4 |
+| ss_cold_hv_rlow | 1.0014 | 48.4, 32.2 | -48.3, -32.1 |
+| ff_hot_lv | 1.0003 | 58.5, 38.7 | -58.8, -38.8 |
+| ff_hot_lv_rhigh | 1.0005 | 71.3, 49.0 | -71.9, -49.4 |
 
-At ff_hot_lv_rhigh neither flag trips on the bench's ramp to +-65 mV. The
-window compares copies of the branch currents, so its trip in millivolts
-follows the pair's gain, 17 % low there, and moves past 65 mV. It is listed in
-signoff/pending; the same gain lock would hold it.
+At ff_hot_lv_rhigh both flags trip beyond 65 mV on the rising side, 71.3 and
+-71.9 mV, where the first run's ramp to 65 mV saw no trip at all. The window
+compares copies of the branch currents, so its trip in millivolts follows the
+pair's gain, 18 % low there, and about 9 mV of lag at 20 mV/us comes on top.
+It is listed in signoff/pending; the same gain lock would hold it.
 
-## Not run
+## Conversion
 
-`make crossed` stops at the first bench that reads no value, so convert5 was
-not run at the crossed corners in this session. The gain from the offset bench
-above stands in for it: with KADC 26 % high the code at +30 mV would read about
-2.5 plus the phase residue, still inside the row, but that is an estimate.
+convert5 with the logic in d_cosim, four codes a level after the sample that
+spans each step:
+
+| corner | codes at -30, -15, 0, +15, +30 mV | worst mean error |
+|---|---|---|
+| ss_cold_hv | -1 -2 -2 -2, 0 -2 -1 0, 0 0 0 0, 1 1 1 1, 3 2 1 3 | 0.25 LSB |
+| ss_cold_hv_rlow | -2 -3 -2 -3, -2 -1 -2 -1, 0 0 0 0, 1 1 2 0, 2 3 2 3 | 0.50 LSB |
+| ff_hot_lv | -1 -2 -2 -3, -1 -1 -1 -1, -1 1 0 -1, 1 1 1 1, 2 2 3 1 | 0.25 LSB |
+| ff_hot_lv_rhigh | -2 -1 -2 -2, -2 -1 0 -1, -1 1 0 -1, 1 1 1 0, 2 1 2 2 | 0.25 LSB |
+
+The row holds at every crossing. With the gain 26 % high, +-30 mV reads 2.5
+codes on average, as the offset bench's KADC predicts, and the first-order
+shaping spreads single codes by one either way.
+
+## What failed
+
+The window's trips at ff_hot_lv_rhigh (71.3 and -71.9 mV against 65 mV) and
+the gain at ss_cold_hv_rlow (+26.2 % against the plan's 25 %). Both follow
+res_high_po against the transistors and are listed in signoff/pending, with
+the gain lock of a later release as their fix. Offset, kicks, startup,
+wake-up and conversion hold at every crossing. `make crossed` exits non-zero
+because the window bench misses there.

@@ -23,3 +23,26 @@ The offset bench's slope scatters by about 2 % between such settings (263 to
 beat, so the step is judged there. A run with dV at 0, 1, 2 and 4 mV (2.5 us
 windows, tt) read ring differences of 0.004, 0.279, 0.546 and 1.097 MHz, linear
 through zero, so the rings do not pull each other into lock near dV = 0.
+
+## XSPICE and trtol
+
+Wherever an XSPICE device is present, ngspice lowers trtol from 7 to 1 and
+says so in the log ("Reducing trtol to 1 for xspice 'A' devices"). The
+benches that run the logic in d_cosim therefore took nearly twice the time
+points of the same circuit without it, at an accuracy that the study above
+never asked for: its ring block has no XSPICE device and ran at trtol = 7.
+signoff/lunro.toml sets xtrtol = 7, which keeps 7 for those benches too.
+
+Three microseconds of convert5 at tt (extracted core, dV = -30 mV from
+1.15 us, scratch copies of the bench's deck, 2026-12-20):
+
+| trtol | ring A, 1.6 to 2.0 us | ring B, 1.6 to 2.0 us | A - B, 2.2 to 2.9 us | CPU |
+|---|---|---|---|---|
+| 1 | 93.986 MHz | 102.341 MHz | -8.372 MHz | 208 s |
+| 7 | 93.830 MHz | 102.202 MHz | -8.402 MHz | 130 s |
+
+The rings move by 0.16 % and their difference by 0.4 %, inside the 1 % of
+the rule above. The whole convert5 bench at tt with xtrtol = 7
+(`signoff sim signoff/lunro.toml convert5 --corner tt`) read every code at
+its ideal value (code_error_lsb = 0) in 443 CPU-s, against 998 CPU-s in the
+CI run of commit 0003898.

@@ -29,8 +29,6 @@ fingers.
 | 4 fingers | 0.61 us | 0.85 us | 0.36 us | 2.10 us (ss_cold) |
 | 6 fingers | 0.71 us | 0.93 us | 0.78 us | 2.18 us (ss_cold) |
 
-Not fixed: wake_up (2.10 us at ss_cold against 2 us) and wake_valid_codes (one
-code 2 LSB off flagged valid at ss_cold) stand in signoff/pending. The fix to
-build next holds each ring's VG at VSSA, with the ring stopped, until its VN
-has come up, so that the ring never pumps VG while its sink is still off. It
-needs a VN detector in each ring, which changes the drawn core.
+The rows stayed missed with the pilot at four fingers. The fix that closed
+them, a precharge of both loads and a hold on both rings until the loads are
+up, is in doc/notes/wake-precharge.md.
