@@ -146,6 +146,9 @@ Second review (cases 1 to 4)
        passives high and low) run each block's shortest bench and
        ``convert5`` once, outside CI.
      - ``make crossed``, recorded in ``doc/notes/crossed-corners.md``.
+       Conversion, offset, kicks and startup hold at every crossing. The
+       gain is 26.2 % high at ss_cold_hv_rlow and the window's rising trips
+       reach 71.3 mV at ff_hot_lv_rhigh, both listed in signoff/pending.
    * - 3
      - A code from a half-settled sample can be flagged valid while wake_up
        still passes on the next one.
@@ -184,7 +187,8 @@ Revision 2 (DR14 to DR18)
        inversion was rejected because gm/I <= 12 needs L >= 12.5 um and puts
        VN at 0.48 V at ff_hot.
      - Bench ``offset`` (row offset, 30 samples); ``make headroom``; ``make
-       ring-study``. The 300-sample run is not run yet.
+       ring-study``; ``make offset-300``: sigma 1.77 mV, mean + 3 sigma
+       6.0 mV (doc/notes/offset-300.md).
    * - DR15
      - A ring starved through its rail follows its devices' thresholds, so
        its gain may rise 30 to 50 % at ff_hot.

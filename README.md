@@ -46,50 +46,53 @@ rises, so a positive dV speeds ring A, slows ring B and gives a positive code.
 ## Results
 
 The figures below come from one run: `.ci/run` in a fresh clone of commit
-0003898 with an empty HOME, on this 8-core machine, 2026-12-20, 19:52 to 20:32
+2c936e4 with an empty HOME, on this 8-core machine, 2026-12-20, 23:20 to 23:57
 (`signoff run` on both configurations, logs in build/signoff/). The core (pair,
-tail, loads, the rings' sinks, rail capacitors and both rings) is simulated from
-Magic's extraction of its layout; the bias, restorers and window are not drawn
-and are simulated from their schematics, which is why signoff labels every row
-"on the schematic". The model is not written yet.
+tail, loads, the rings' sinks, rail capacitors, both rings and the wake-up
+circuit) is simulated from Magic's extraction of its layout; the bias,
+restorers and window are not drawn and are simulated from their schematics,
+which is why signoff labels every row "on the schematic". The model is not
+written yet.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | code_typical, nine inputs, worst mean error | 1 LSB | 0.50 | | |
-| code_corners, five inputs, worst mean error | 1 LSB | 0.25 | 0.25 | 0.25 |
-| offset, mean +- 3 sigma of 30 samples | +-15 mV | -5.1 to +5.9 | | |
-| supply_ripple, worst shift of the unquantised code | 1 LSB | 0.030 | 0.389 | 0.029 |
-| window_high, rising and falling trip | 25 to 65 mV | 58.8, 40.0 | 57.9, 39.2 | 59.5, 40.2 |
-| window_low, rising and falling trip | -65 to -25 mV | -58.8, -40.1 | -58.1, -39.3 | -59.7, -40.5 |
-| wake_up | 2 us | 1.86 | 2.10 (missed) | 1.62 |
-| wake_valid_codes | 0 | 0 | 1 (missed) | 0 |
-| startup, tail current ratio | 0.9 to 1.1 | 0.997 | 1.001 | 0.999 |
-| active_power | 300 uW | 182.3 | | |
+| code_corners, five inputs, worst mean error | 1 LSB | 0.25 | 0 | 0.25 |
+| offset, mean +- 3 sigma of 30 samples | +-15 mV | -4.0 to +6.1 | | |
+| supply_ripple, worst shift of the unquantised code | 1 LSB | 0.031 | 0.390 | 0.030 |
+| window_high, rising and falling trip | 25 to 65 mV | 58.9, 40.0 | 57.9, 39.0 | 60.5, 41.3 |
+| window_low, rising and falling trip | -65 to -25 mV | -58.9, -40.0 | -58.2, -39.3 | -60.7, -41.4 |
+| wake_up | 2 us | 1.72 | 1.82 | 1.76 |
+| wake_valid_codes | 0 | 0 | 0 | 0 |
+| startup, tail current ratio | 0.9 to 1.1 | 1.002 | 0.999 | 1.001 |
+| active_power | 300 uW | 183.6 | | |
 | powerdown_current | 1 uA | 0.002 | | 1.29 (stretch row, 5 uA) |
-| ring_kick (project row), worst kick | 5 mV | 2.15 | 2.32 | 1.77 |
-| core_code (lunro_core.toml), core5 | 1 LSB | 0.104 | 0.094 | 0.137 |
+| ring_kick (project row), worst kick | 5 mV | 2.12 | 2.28 | 1.93 |
+| core_code (lunro_core.toml), core5 | 1 LSB | 0.104 | 0.090 | 0.122 |
 
 The nine-input run read these codes at tt:
 
 | dV (mV) | codes | mean | ideal |
 |---|---|---|---|
-| -240 | -15 -16 -16 -16 | -15.75 | -16 |
-| -180 | -14 -12 -12 -12 | -12.50 | -12 |
-| -120 | -8 -9 -8 -9 | -8.50 | -8 |
-| -60 | -4 -5 -4 -4 | -4.25 | -4 |
-| 0 | -1 0 0 0 | -0.25 | 0 |
-| +60 | 4 4 4 4 | 4.00 | 4 |
-| +120 | 8 8 9 8 | 8.25 | 8 |
-| +180 | 12 12 13 12 | 12.25 | 12 |
+| -240 | -14 -16 -16 -16 | -15.50 | -16 |
+| -180 | -13 -13 -12 -12 | -12.50 | -12 |
+| -120 | -8 -8 -9 -8 | -8.25 | -8 |
+| -60 | -5 -4 -4 -5 | -4.50 | -4 |
+| 0 | 0 0 -1 1 | 0.00 | 0 |
+| +60 | 3 4 4 4 | 3.75 | 4 |
+| +120 | 8 9 7 8 | 8.00 | 8 |
+| +180 | 12 12 12 13 | 12.25 | 12 |
 | +225 | 15 15 15 15 | 15.00 | 15 |
 
 The first code after each 60 mV step still carries part of the step (the
 rings answer with a time constant near 0.1 us), and the gain is about 2 % high
-at tt after the one trim of R. Wake-up misses at ss_cold, where the rings'
-counts settle 0.85 us after EN (doc/notes/wake-pilot.md); it stands in
-`signoff/pending` with the other open items, which CI prints. The gain at the
-crossed corners is in doc/notes/crossed-corners.md, the runs the review asked
-for in doc/notes/review-runs.md, and the cost of CI in doc/notes/cost.md.
+at tt after the one trim of R. Both configurations end in SIGNOFF OPEN: what
+fails is in `signoff/pending`, which CI prints, and is the model, the logic
+bench and flow, and core_code, which signoff counts as met on the schematic
+only because core5 runs the bias from its schematic. Both planted faults were
+caught. The 300-sample offset run, the crossed corners, the runs the review
+asked for and the cost of CI are in doc/notes (offset-300.md,
+crossed-corners.md, review-runs.md, cost.md).
 
 ## Design
 

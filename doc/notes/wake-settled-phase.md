@@ -14,8 +14,11 @@ the period would not have been seen.
 `benches/wake.sp` still runs one transient at dV = -120 mV. EN rises at
 0.26 us, 10 ns after a CLK rise, from the power-down of the operating point. It
 falls at 2.70 us and rises again at 4.74 us, 10 ns before a CLK rise, after
-2.04 us of power-down. The run ends at 15.56 us, which leaves the 16 codes from
-3 us after the second EN that set the final code. The deck now saves EN.
+2.04 us of power-down. The run ended at 15.56 us, which left the 16 codes from
+3 us after the second EN that set the final code. To save CPU it now ends at
+10.56 us, and the final code is the mean of the 8 codes from 2 us after the
+second EN, more than 1.4 us after the rings settle at any corner. The deck now
+saves EN.
 
 The `wake` measurement in `scripts/lunro_measure.py` reads the wake-ups from
 the EN column. It fails when a wake-up follows less than 2 us of power-down,
