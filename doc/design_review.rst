@@ -60,8 +60,8 @@ First review (DR1 to DR13)
      - The counters also exist as kit-cell transistors, synthesised from the
        same RTL (``build/logic/lunro_counters.spice``).
      - The ripple bench in CI runs the counters in d_cosim only. ``make
-       ripple-counters`` runs them as kit-cell transistors on VDDD at ss_cold;
-       its result is in doc/notes/review-runs.md.
+       ripple-counters`` runs them as kit-cell transistors on VDDD at ss_cold:
+       0.380 LSB against 0.390 LSB in d_cosim (doc/notes/review-runs.md).
    * - DR6
      - A 0.25 ns edge shift flips the carry and moves one code by 2 LSB, which
        swamps the real ripple effect.
@@ -88,7 +88,7 @@ First review (DR1 to DR13)
      - high
      - 9-bit signed deltas and D, saturation before halving.
      - Icarus case ``saturation``; ``make overrange`` at ff_hot: codes 15 and
-       -16 with VALID high, rings at 160 and 152 MHz
+       -16 with VALID high, rings at 161 and 153 MHz
        (doc/notes/review-runs.md).
    * - DR10
      - The benches did not fit the CI time.
@@ -136,8 +136,8 @@ Second review (cases 1 to 4)
      - The ripple runs at two phases 90 degrees apart, zero crossings on the
        CLK edges and then peaks there, and the figure is the worst
        root-sum-square of the two shifts sample by sample.
-     - Bench ``ripple``; ``tests/test_measure.py``. Worst figure 0.093 LSB
-       (ss_cold, schematic).
+     - Bench ``ripple``; ``tests/test_measure.py``. Worst figure 0.390 LSB
+       (ss_cold, drawn core extracted, CI run of 2c936e4).
    * - 2
      - Gain at a fast, low-resistance die at 1.62 V (or the reverse) is far from
        the sign-off corners, which pair supply and resistance favourably.
@@ -219,8 +219,10 @@ Revision 2 (DR14 to DR18)
      - high
      - Shorter settling in every bench, reltol = 1e-4 at a 0.1 ns step in
        place of a smaller step, the extracted core simulated with its fingers
-       merged (three times cheaper). Not closed: CI costs about 233
-       CPU-minutes, listed in signoff/pending.
+       merged (three times cheaper), trtol kept at 7 beside d_cosim, and a
+       shorter wake bench. Not closed: two CI runs of the same commit's
+       benches cost 198 and 239 CPU-minutes with the window fault, listed in
+       signoff/pending.
      - ``doc/notes/cost.md``.
 
 Review of the first cut (FC1 to FC5)

@@ -4,8 +4,8 @@ The locked corners pair a slow die with low supply and high resistance, and a
 fast die with high supply and low resistance. `make crossed` runs each block's
 shortest bench and convert5 once at the crossings, on the drawn and extracted
 core with the bias, restorers and window as schematic (study/crossed.toml).
-The figures below are from the working tree that became the commit "Loads
-precharged at wake-up" (2026-12-20), with the wake-up circuit and the window
+The figures below are from the working tree that became commit 2c936e4
+(2026-12-20), with the wake-up circuit and the window
 bench's longer ramps. The first run, on commit 0003898, read the same gains
 within 0.7 %.
 

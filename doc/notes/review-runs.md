@@ -3,8 +3,7 @@
 These runs are make targets, made once on the drawn and extracted core (the
 bias, restorers and window as schematic) and recorded here. None of them is
 part of CI. The overrange and IREF runs below were made again after the wake-up
-change (doc/notes/wake-precharge.md), on the working tree that became the commit
-"Loads precharged at wake-up", from a copy with `make layout` and the same
+change (doc/notes/wake-precharge.md), on the working tree that became commit 2c936e4, from a copy with `make layout` and the same
 `signoff sim` commands as the make targets, on 2026-12-20.
 
 ## Overrange at ff_hot (DR9)
@@ -37,3 +36,22 @@ with quit.
 VALID and both flags stay low until IREF arrives, and the macro then wakes as
 from EN. Before the wake-up change VALID rose at 3.00 us at ss_cold. The ring
 clocks themselves before IREF were not recorded in this run.
+
+## Ripple with the counters as transistors (DR5)
+
+`make ripple-counters`: the ripple bench at ss_cold with both ring counters
+synthesised to kit cells and simulated as transistors on the macro's VDDD,
+clocked by the restored rings, beside the logic in d_cosim. It was run on the
+tree of commit 2c936e4 in /work/main after `make layout`, as `signoff sim
+signoff/lunro.toml ripple_counters --corner ss_cold`, from 22:41 to 01:00.
+
+| section | unquantised code (LSB) | shift from the reference (LSB) |
+|---|---|---|
+| reference, no ripple | +7.859, +7.867 | |
+| zero crossings on the CLK edges | +8.114, +7.543 | +0.251, -0.320 |
+| peaks on the CLK edges | +8.001, +7.658 | +0.138, -0.205 |
+
+The worst shift is 0.380 LSB against 0.390 LSB with the counters in d_cosim
+(the CI run of 2c936e4), so the counters' own current on VDDD, 40.5 uA on
+average and 0.37 mA at its peak, does not reach the rings. The run took 8,247
+CPU-s, mostly at a low priority beside other runs.
