@@ -6,10 +6,7 @@ lunro startup: tail current 3 us into a supply ramp with EN tied high, over a se
 
 * the window and its flag loads, as in the fixture
 xwin vna vnb vbn en win_hi win_lo vdda vddd vssa vssd lunro_window
-xinvh win_hi 0 0 vload vload win_hi_b sky130_fd_sc_hd__inv_1
-xinvl win_lo 0 0 vload vload win_lo_b sky130_fd_sc_hd__inv_1
-cinvh win_hi_b 0 2f
-cinvl win_lo_b 0 2f
+.include flag_loads.spice
 
 * rail from 0 to vdd in 1 us, or held at vdd with ramp_from=1 for the settled run
 .param ramp_from=0
