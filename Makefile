@@ -8,6 +8,8 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/study.mk
 include mk/window.mk
+include mk/model.mk
+include mk/flow.mk
 
 .PHONY: all sim test unit signoff headroom clean
 

@@ -1,6 +1,8 @@
 lunro core5: the drawn core with the bias, codes from the ring edges at five inputs within 30 mV
 .include supplies.spice
 .include loads.spice
+.include ../spice/lunro_core.spice
+.include ../spice/lunro_restorer.spice
 .include core_circuit.spice
 
 * CLK only marks the 500 ns windows; no logic runs here

@@ -1,6 +1,6 @@
 * lunro core circuit: bias, drawn core, both restorers, decap and the VBN load
-.include ../spice/lunro_core.spice
-.include ../spice/lunro_restorer.spice
+* The deck includes the cells (lunro_bias, lunro_core, lunro_restorer) itself, or a
+* command bench takes them from signoff's netlist; the decap is no signoff cell.
 .include ../spice/lunro_decap.spice
 
 xbias iref en vbp vbpc vbn vdda vssa lunro_bias

@@ -3,6 +3,8 @@ lunro offset: ring difference at dV = 0 over the slope from +-15 mV, one mismatc
 .include loads.spice
 
 * pair, rings, restorers and bias; the window does not bear on the offset
+.include ../spice/lunro_core.spice
+.include ../spice/lunro_restorer.spice
 .include core_circuit.spice
 
 vrail rail 0 {vdd}

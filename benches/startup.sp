@@ -1,6 +1,8 @@
 lunro startup: tail current 3 us into a supply ramp with EN tied high, over a settled run
 .include supplies.spice
 .include loads.spice
+.include ../spice/lunro_core.spice
+.include ../spice/lunro_restorer.spice
 .include core_circuit.spice
 .include ../spice/lunro_window.spice
 

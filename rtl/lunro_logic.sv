@@ -5,7 +5,7 @@
 // take each ring's delta since the last sample, halve their difference with
 // the dropped bit carried into the next sample, and saturate to -16..+15.
 // VALID needs EN seen by the synchroniser at least one period before the
-// sample started, and 32 ring counts in this sample and the one before.
+// sample started, and both rings counting in this sample and the one before.
 module lunro_logic (
     input  logic       CLK,
     input  logic       RST_N,
@@ -55,7 +55,10 @@ module lunro_logic (
     assign delta_b    = {1'b0, count_b - last_b};
     assign difference = delta_a - delta_b;
     assign total      = {difference[8], difference} + {9'd0, carry};
-    assign active     = {1'b0, delta_a} + {1'b0, delta_b} >= 10'd32;
+    // Both rings must run: 32 counts between them, and 8 each, which the slower
+    // ring keeps down to 16 MHz, past the bottom of the range at the slowest corner.
+    assign active     = {1'b0, delta_a} + {1'b0, delta_b} >= 10'd32 &&
+                        delta_a >= 9'sd8 && delta_b >= 9'sd8;
 
     // Saturate to -32..+31, then halve
     assign halved = total > 10'sd31  ? 5'd15 :

@@ -230,14 +230,14 @@ module lunro_logic_tb;
         bit    ok = 1'b1;
         string seen = "";
 
-        set_rates(150.0, 0.0);
+        set_rates(150.0, 10.0);
         skip_codes(2);
-        seen = "dA=150,dB=0:";
+        seen = "dA=150,dB=10:";
         expect_codes(6, 15, 1'b1, ok, seen);
 
-        set_rates(0.0, 150.0);
+        set_rates(10.0, 150.0);
         skip_codes(2);
-        seen = {seen, "  dA=0,dB=150:"};
+        seen = {seen, "  dA=10,dB=150:"};
         expect_codes(6, -16, 1'b1, ok, seen);
 
         set_rates(150.0, 20.0);

@@ -138,7 +138,8 @@ times as much to simulate.
 |---|---|
 | spice/ | one hand-written subcircuit a block: lunro_bias, lunro_pair, lunro_ring, lunro_restorer, lunro_window, lunro_decap, and the parents lunro_core and lunro_afe |
 | layout/ | the Magic script that draws lunro_core, the configuration that extracts it, and its picture script |
-| rtl/ | the conversion logic in SystemVerilog, its d_cosim wrapper, and the counters that are also synthesised to kit cells |
+| rtl/ | the conversion logic in SystemVerilog, its d_cosim wrapper, the counters that are also synthesised to kit cells, and the real-number model |
+| flow/ | the configuration, constraints and script that take the logic through OpenROAD-flow-scripts |
 | benches/ | plain ngspice testbenches, one a row of the specification, the runs the reviews asked for, and the fixture, supplies and loads they share |
 | study/ | block runs of the ring topologies and the crossed corners, outside sign-off |
 | scripts/ | measurement scripts that benches run after ngspice, and the finger merge of the extracted core |
@@ -154,8 +155,9 @@ that everything that failed is on the pending list in `signoff/pending`, which
 CI prints.
 
 Besides it: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys with
-read_slang, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and
-pytest.
+read_slang, Magic, Netgen and KLayout, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and
+pytest, and matplotlib for `make datasheet`, which installs it.
 
 ## Commands
 
@@ -172,6 +174,12 @@ pytest.
 | `make iref-late` | IREF 1 us after EN at every corner |
 | `make ripple-counters` | the ripple run with the counters as kit-cell transistors on VDDD, at ss_cold (about an hour) |
 | `make window-static` | the window's static trips and hysteresis on a slow ramp |
+| `make model-params` | the model bench alone at the three corners, which fits the model and writes its parameters |
+| `make inl` | the model through the logic over 466 steps of 1 mV at each corner, with its INL and DNL (RUN= names the run folder whose parameters it takes) |
+| `make ripple-long` | 4096 codes of the model through the logic at +120 mV with 100 mV peak-to-peak at 1 MHz on VDDA, and without, with their spectra |
+| `make noise` | the input-referred noise of the pair and loads from `.noise`, an estimate |
+| `make flow` | the conversion logic through the stock OpenROAD flow on sky130hd, with its slack and routing figures |
+| `make datasheet` | `make inl` and `make ripple-long`, then the plots of `doc/datasheet.md` from RUN |
 
 `.ci/run` installs what CI needs and calls `make test`. The runs of the
 review are recorded in `doc/notes/review-runs.md` and the crossed corners in

@@ -46,3 +46,46 @@ the rule above. The whole convert5 bench at tt with xtrtol = 7
 (`signoff sim signoff/lunro.toml convert5 --corner tt`) read every code at
 its ideal value (code_error_lsb = 0) in 443 CPU-s, against 998 CPU-s in the
 CI run of commit 0003898.
+
+## chgtol
+
+Three microseconds of the core circuit alone (bias, extracted core, both
+restorers, decap and the clock-buffer loads, dV = 30 mV, tt, scratch decks on
+the header and cells of a model-bench run, 2026-12-21) split the cost:
+
+| circuit or setting | CPU | A - B, 1 to 3 us |
+|---|---|---|
+| the benches' settings | 81 s | 8.035 MHz |
+| restorers without their clock-buffer loads | 49 s | |
+| neither restorers nor loads | 39 s | 8.135 MHz |
+| abstol = 1e-10 | 71 s | 8.031 MHz |
+| vntol = 1e-5 | 66 s | 8.040 MHz |
+| chgtol = 1e-13 | 39 s | 8.022 MHz |
+| reltol = 1e-3 | 39 s | 7.605 MHz |
+
+Half of the cost went on the fast edges of the restorers and of the kit's
+clock buffers, whose charge error held the step down. chgtol = 1e-13 takes it
+out and moves the rings by 0.03 % and their difference by 0.17 %, where
+reltol = 1e-3 moves the difference by 5 %. Both configurations now set it.
+
+The sign-off benches at tt with chgtol = 1e-13 (`signoff sim study/chgtol.toml
+BENCH --corner tt --samples 0`, a copy of signoff/lunro.toml with only the
+option added, 2026-12-21, under load from other runs), against the CI run of
+3c6ec5d:
+
+| bench | figure, CI run of 3c6ec5d | with chgtol | CPU, CI run | CPU, with chgtol |
+|---|---|---|---|---|
+| convert9 | code error 0.5 LSB | 0.5 | 1004 s | 523 s |
+| convert5 | code error 0.25 LSB | 0.25 | 580 s | 312 s |
+| ripple | shift 0.031 LSB | 0.029 | 424 s | 248 s |
+| window | trips 58.93, 39.98, -58.88, -39.96 mV | 59.06, 39.37, -59.48, -39.67 | 487 s | 276 s |
+| wake | 1.719 us, no bad valid code | 1.725 us, none | 380 s | 269 s |
+| offset (nominal) | 0.605 mV, slope 272.9 kHz/mV | 0.744 mV, 272.8 | 82 s | 39 s |
+| startup | 1.0015 | 1.0009 | 187 s | 122 s |
+| power | 183.6 uW, 2.2 nA | 183.4 uW, 2.2 nA | 82 s | 53 s |
+| core5 (lunro_core.toml) | 0.104 LSB | 0.106 | 331 s | 230 s |
+
+The window trips moved by up to 0.6 mV, and the offset by 0.14 mV, which is
+0.04 % of a ring's frequency. In the model bench (24 us of the core circuit,
+tt), the nine inputs' mean codes moved by at most 0.012 LSB and the rings by
+0.04 %, at 335 against 586 CPU-s.
