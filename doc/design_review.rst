@@ -79,10 +79,15 @@ First review (DR1 to DR13)
      - With IREF open both rings stall and CODE = 0 is flagged valid.
      - high
      - VALID needs dA + dB >= 32 in two consecutive samples. The window outputs
-       are low when starved.
-     - Icarus cases ``stalled_rings`` and ``valid_threshold``; ``make
-       iref-late`` at every corner: VALID and both flags stay below 0.5 mV
-       until IREF arrives (doc/notes/review-runs.md).
+       are low when starved. The model-based logic bench found that one
+       stalled ring kept VALID high with a saturated code, so VALID now also
+       needs 8 counts from each ring, which the slower ring keeps down to
+       16 MHz. A ring that stops late in a sample still leaves that sample's
+       code wrong with VALID high, and VALID falls from the next.
+     - Icarus cases ``stalled_rings`` and ``valid_threshold``; bench ``logic``
+       cases ``stalled_rings``, ``stalled_ring_a`` and ``stalled_ring_b`` at
+       three ring rates; ``make iref-late`` at every corner: VALID and both
+       flags stay below 0.5 mV until IREF arrives (doc/notes/review-runs.md).
    * - DR9
      - Overrange wraps an 8-bit D to the wrong rail.
      - high
@@ -163,8 +168,9 @@ Second review (cases 1 to 4)
      - high
      - EN low clears the synchroniser and VALID at once, with release on a
        CLK edge, so any pulse restarts the wake-up sequence.
-     - Icarus cases ``en_pulse_100ns`` and ``en_glitch_1ns``. The
-       model-based logic bench is not built yet.
+     - Icarus cases ``en_pulse_100ns`` and ``en_glitch_1ns``; bench
+       ``logic`` (the RTL driven by the model, row logic_bench) with EN low
+       mid-sample, a 100 ns pulse and a 1 ns glitch at 64, 96 and 128 MHz.
 
 Revision 2 (DR14 to DR18)
 -------------------------
@@ -247,8 +253,12 @@ Review of the first cut (FC1 to FC5)
      - KADC moved 2.3 % between 0.05 and 0.1 ns.
      - high
      - reltol = 1e-4 at 0.1 ns, 0.3 % from a run with a quarter of the step
-       and tolerance.
-     - doc/notes/timestep.md.
+       and tolerance on one ring. On the drawn core's two rings a quarter
+       step with device bypass read the difference 5 % low, which turned out
+       to be bypass's own error at a fine step; without it the quarter step
+       lies 0.5 % from the benches' setting. chgtol = 1e-13 then halved the
+       cost and moved the rings by under 0.1 %.
+     - doc/notes/timestep.md, doc/notes/ring-pulling.md.
    * - FC3
      - The hysteresis comment said 3 mV, the trips 11.5 mV apart.
      - low

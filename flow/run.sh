@@ -73,6 +73,10 @@ EOF
 ) || fail "no routing violation count in $logs/5_2_route.json"
 
 [[ -n $setup && -n $hold && $violations =~ ^[0-9]+$ ]] || fail "a figure could not be read"
+# CPU time of the tools, for the cost of CI
+cpu=$(times | tail -n 1 | awk '{ total = 0; for (i = 1; i <= 2; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] } printf "%.0f", total }')
+echo "# flow CPU seconds = $cpu"
+
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "route_violations = $violations"

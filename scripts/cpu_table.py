@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""CPU seconds of every ngspice run under a signoff run folder, a row a bench and corner."""
+"""CPU seconds of every ngspice run and of the flow under a signoff run folder, a row a bench and corner."""
 
 import argparse
 import re
@@ -7,18 +7,19 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)|flow CPU seconds = ([0-9.eE+-]+)")
 
 
 def gather(folder):
     rows = defaultdict(list)
-    for log in sorted(Path(folder).glob("**/run.log")):
+    logs = sorted(Path(folder).glob("**/run.log")) + sorted(Path(folder).glob("**/command.log"))
+    for log in logs:
         parts = log.relative_to(folder).parts
         if len(parts) < 3:
             continue
         bench, run = parts[-3], parts[-2]
         corner = re.sub(r"_sample_\d+$", "", run)
-        times = [float(value) for value in ANALYSIS.findall(log.read_text(errors="replace"))]
+        times = [float(ngspice or flow) for ngspice, flow in ANALYSIS.findall(log.read_text(errors="replace"))]
         group = "/".join(parts[:-3])
         # a deck that runs its analyses from .control without rusage prints no time
         rows[(group, bench, corner, run != corner)].append(sum(times) if times else None)

@@ -132,14 +132,19 @@ def plot_wake(plt, run, out):
     rises, falls = wake.clock()
     read = read_codes(wake, rises, falls, 1e-9, valid=True)
     times, codes, valid = read["output_time"], read["code"], read["valid"]
-    enable = wake.edges("en")
+    enable_rises = wake.edges("en")
+    enable_falls = wake.edges("en", rising=False)
     figure, axes = plt.subplots(figsize=(6.4, 3.2))
     micro = np.asarray(times) * 1e6
     axes.step(micro, codes, where="post", color="tab:blue", linewidth=1, label="CODE")
     high = np.asarray(valid, dtype=bool)
     axes.plot(micro[high], np.asarray(codes)[high], "o", color="tab:green", markersize=3, label="VALID high")
-    for index, edge in enumerate(enable):
-        axes.axvline(edge * 1e6, color="0.5", linestyle=":", linewidth=0.8, label="EN rises" if index == 0 else None)
+    # EN low from time zero and from each fall to the next rise
+    starts = np.concatenate([[0.0], enable_falls])
+    for index, start in enumerate(starts):
+        later = enable_rises[enable_rises > start]
+        stop = later[0] if later.size else wake.time[-1]
+        axes.axvspan(start * 1e6, stop * 1e6, color="0.9", label="EN low" if index == 0 else None)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("code")
     axes.legend(fontsize=7)
