@@ -119,8 +119,12 @@ First review (DR1 to DR13)
    * - DR13
      - A perfect model can still differ from the transistors by 0.75 LSB.
      - medium
-     - The model reports its exact mean from its continuous phase.
-     - Not run yet: the model is not written.
+     - The model integrates each ring's phase exactly and reports its exact
+       mean, and the transistors' mean comes from interpolated ring edges over
+       four samples, so neither carries counting residue.
+     - Bench ``model`` (row model_agreement) prints model minus transistors at
+       each of the nine inputs and corners: worst 0.058, 0.191 and 0.090 LSB
+       at tt, ss_cold and ff_hot (CI run of 484c1f6, extracted core).
 
 Second review (cases 1 to 4)
 ----------------------------
@@ -141,8 +145,8 @@ Second review (cases 1 to 4)
      - The ripple runs at two phases 90 degrees apart, zero crossings on the
        CLK edges and then peaks there, and the figure is the worst
        root-sum-square of the two shifts sample by sample.
-     - Bench ``ripple``; ``tests/test_measure.py``. Worst figure 0.390 LSB
-       (ss_cold, drawn core extracted, CI run of 2c936e4).
+     - Bench ``ripple``; ``tests/test_measure.py``. Worst figure 0.382 LSB
+       (ss_cold, drawn core extracted, CI run of 484c1f6).
    * - 2
      - Gain at a fast, low-resistance die at 1.62 V (or the reverse) is far from
        the sign-off corners, which pair supply and resistance favourably.
@@ -225,11 +229,13 @@ Revision 2 (DR14 to DR18)
      - high
      - Shorter settling in every bench, reltol = 1e-4 at a 0.1 ns step in
        place of a smaller step, the extracted core simulated with its fingers
-       merged (three times cheaper), trtol kept at 7 beside d_cosim, and a
-       shorter wake bench. Not closed: two CI runs of the same commit's
-       benches cost 198 and 239 CPU-minutes with the window fault, listed in
-       signoff/pending.
-     - ``doc/notes/cost.md``.
+       merged (three times cheaper), trtol kept at 7 beside d_cosim, a
+       shorter wake bench, and chgtol = 1e-13, which halved the cost of
+       every bench at under 0.1 % on the rings. The model bench runs without
+       d_cosim and takes the transistors' codes from ring edges, but at 27 us
+       of the core it costs about 7 CPU-minutes a corner, over the 5 of the
+       fix, listed in signoff/pending.
+     - ``doc/notes/cost.md`` with every bench's CPU and the CI wall time.
 
 Review of the first cut (FC1 to FC5)
 ------------------------------------

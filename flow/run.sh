@@ -74,7 +74,8 @@ EOF
 
 [[ -n $setup && -n $hold && $violations =~ ^[0-9]+$ ]] || fail "a figure could not be read"
 # CPU time of the tools, for the cost of CI
-cpu=$(times | tail -n 1 | awk '{ total = 0; for (i = 1; i <= 2; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] } printf "%.0f", total }')
+times > "$work/times.txt"
+cpu=$(tail -n 1 "$work/times.txt" | awk '{ total = 0; for (i = 1; i <= 2; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] } printf "%.0f", total }')
 echo "# flow CPU seconds = $cpu"
 
 echo "setup_slack_ns = $setup"

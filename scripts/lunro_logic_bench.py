@@ -16,8 +16,6 @@ SOURCES = [
     "rtl/lunro_logic.sv",
     "benches/logic_tb.sv",
 ]
-COMPILE_SECONDS = 120
-RUN_SECONDS = 300
 
 # Count arithmetic of the design
 SAMPLE_SECONDS = 500e-9
@@ -109,11 +107,9 @@ def parse_run(text):
     return results, unknown
 
 
-def run(command, seconds, cwd, what):
-    try:
-        done = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=seconds)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{what} ran past {seconds} s")
+# The testbench's own watchdog bounds the simulated time, and signoff bounds the run.
+def run(command, cwd, what):
+    done = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"{what} exited with {done.returncode}:\n{done.stdout}{done.stderr}")
     return done
@@ -128,7 +124,7 @@ def bench(folder):
             raise BenchError(f"missing source {ROOT / source}")
 
     compiled = folder / "logic_tb.vvp"
-    run(["iverilog", "-g2012", "-o", str(compiled), *SOURCES], COMPILE_SECONDS, ROOT, "iverilog")
+    run(["iverilog", "-g2012", "-o", str(compiled), *SOURCES], ROOT, "iverilog")
 
     failures = 0
     unknown_outputs = 0
@@ -140,7 +136,7 @@ def bench(folder):
         print(f"run {label}: f0 {values['f0_hz'] / 1e6:g} MHz, "
               f"kadc {values['kadc_hz_per_v'] / 1e6:.3f} MHz/V, offset, k3 and supply terms 0")
 
-        done = run(["vvp", "-n", str(compiled), f"+lunro_params={params}"], RUN_SECONDS, folder,
+        done = run(["vvp", "-n", str(compiled), f"+lunro_params={params}"], folder,
                    f"vvp at {label}")
         (folder / f"logic_{label}.log").write_text(done.stdout + done.stderr)
         if done.stderr.strip():

@@ -201,8 +201,8 @@ def segment_phases(segment, edges):
 def frequencies(segment, edges):
     """Both rings' mean frequencies over whole beats of their phase difference.
 
-    Near each other the rings pull, so their phase difference advances unevenly
-    within a beat. Between two whole-beat crossings the pull cancels.
+    If the rings pull each other, their phase difference advances unevenly
+    within a beat. Between two whole-beat crossings any such pull cancels.
     """
     start, stop = segment.window_start, segment.stop
     times = np.concatenate([edges["a"], edges["b"]])
@@ -472,7 +472,8 @@ def linearity(found):
     points = np.array([found[code] for code in codes])
     width = (points[-1] - points[0]) / (len(codes) - 1)
     dnl = np.diff(points) / width - 1
-    inl_codes = (points - (points[0] + width * np.arange(len(codes)))) / width
+    # a transition that comes early is a code that reads high, as in the exact-mean INL
+    inl_codes = ((points[0] + width * np.arange(len(codes))) - points) / width
     return codes, width, dnl, inl_codes
 
 

@@ -27,72 +27,47 @@ during pulse skipping.
 Ring A runs on the VREF-side branch. A pfet carries less current as its gate
 rises, so a positive dV speeds ring A, slows ring B and gives a positive code.
 
-## Ports
-
-| port | kind | value | function |
-|---|---|---|---|
-| VFB | analog in | VREF - 0.24 V to VREF + 0.225 V | divided converter output |
-| VREF | analog in | 0.15 V | reference, sets the input common mode |
-| IREF | current in | 10 uA into the macro | bias reference |
-| EN | digital in | 1 converts, 0 powers down | asynchronous to CLK |
-| CLK | digital in | 2 MHz | each rising edge closes a sample |
-| RST_N | digital in | active low | logic reset |
-| CODE[4:0] | digital out | two's complement, -16 to +15 | changes on the CLK falling edge after its sample closes |
-| VALID | digital out | | CODE comes from a full sample after wake-up with both rings running |
-| WIN_HI, WIN_LO | digital out | | VFB above VREF + 45 mV, below VREF - 45 mV |
-| VDDA, VSSA | supply | 1.62 to 1.98 V | analog blocks |
-| VDDD, VSSD | supply | 1.62 to 1.98 V | restorer outputs and logic |
+The ports, operating conditions, the results at each corner with the model's
+parameters, the linearity, ripple and noise records and the plots are in
+[doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
 The figures below come from one run: `.ci/run` in a fresh clone of commit
-2c936e4 with an empty HOME, on this 8-core machine, 2026-12-20, 23:20 to 23:57
-(`signoff run` on both configurations, logs in build/signoff/). The core (pair,
-tail, loads, the rings' sinks, rail capacitors, both rings and the wake-up
-circuit) is simulated from Magic's extraction of its layout; the bias,
-restorers and window are not drawn and are simulated from their schematics,
-which is why signoff labels every row "on the schematic". The model is not
-written yet.
+484c1f6 with an empty HOME, on this 8-core machine, 2026-12-21 (`signoff run`
+on both configurations, logs in build/signoff/). The core (pair, tail, loads,
+the rings' sinks, rail capacitors, both rings and the wake-up circuit) is
+simulated from Magic's extraction of its layout; the bias, restorers and
+window are not drawn and are simulated from their schematics, which is why
+signoff labels every row "on the schematic". The model rows compare the
+real-number model with those transistors.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | code_typical, nine inputs, worst mean error | 1 LSB | 0.50 | | |
-| code_corners, five inputs, worst mean error | 1 LSB | 0.25 | 0 | 0.25 |
+| code_corners, five inputs, worst mean error | 1 LSB | 0.25 | 0.25 | 0.25 |
 | offset, mean +- 3 sigma of 30 samples | +-15 mV | -4.0 to +6.1 | | |
-| supply_ripple, worst shift of the unquantised code | 1 LSB | 0.031 | 0.390 | 0.030 |
-| window_high, rising and falling trip | 25 to 65 mV | 58.9, 40.0 | 57.9, 39.0 | 60.5, 41.3 |
-| window_low, rising and falling trip | -65 to -25 mV | -58.9, -40.0 | -58.2, -39.3 | -60.7, -41.4 |
-| wake_up | 2 us | 1.72 | 1.82 | 1.76 |
+| supply_ripple, worst shift of the unquantised code | 1 LSB | 0.029 | 0.382 | 0.030 |
+| window_high, rising and falling trip | 25 to 65 mV | 59.1, 39.4 | 58.6, 38.6 | 61.1, 40.4 |
+| window_low, rising and falling trip | -65 to -25 mV | -59.5, -39.7 | -58.9, -39.0 | -61.4, -40.6 |
+| wake_up | 2 us | 1.73 | 1.84 | 1.78 |
 | wake_valid_codes | 0 | 0 | 0 | 0 |
-| startup, tail current ratio | 0.9 to 1.1 | 1.002 | 0.999 | 1.001 |
-| active_power | 300 uW | 183.6 | | |
+| startup, tail current ratio | 0.9 to 1.1 | 1.001 | 0.999 | 1.000 |
+| active_power | 300 uW | 183.4 | | |
 | powerdown_current | 1 uA | 0.002 | | 1.29 (stretch row, 5 uA) |
-| ring_kick (project row), worst kick | 5 mV | 2.12 | 2.28 | 1.93 |
-| core_code (lunro_core.toml), core5 | 1 LSB | 0.104 | 0.090 | 0.122 |
+| model_agreement, model against transistors at nine inputs | 1 LSB | 0.058 | 0.191 | 0.090 |
+| model_inl (stretch) | 0.5 LSB | 0.006 | 0.165 | 0.009 |
+| logic_bench, logic_reset: failures, unknown outputs | 0 | 0, 0 | | |
+| logic_setup_slack, logic_hold_slack, logic_route | 0 ns, 0 ns, 0 | 0.218, 0.208, 0 | | |
+| ring_kick (project row), worst kick | 5 mV | 2.13 | 2.28 | 1.83 |
+| core_code (lunro_core.toml), core5 | 1 LSB | 0.106 | 0.092 | 0.126 |
 
-The nine-input run read these codes at tt:
-
-| dV (mV) | codes | mean | ideal |
-|---|---|---|---|
-| -240 | -14 -16 -16 -16 | -15.50 | -16 |
-| -180 | -13 -13 -12 -12 | -12.50 | -12 |
-| -120 | -8 -8 -9 -8 | -8.25 | -8 |
-| -60 | -5 -4 -4 -5 | -4.50 | -4 |
-| 0 | 0 0 -1 1 | 0.00 | 0 |
-| +60 | 3 4 4 4 | 3.75 | 4 |
-| +120 | 8 9 7 8 | 8.00 | 8 |
-| +180 | 12 12 12 13 | 12.25 | 12 |
-| +225 | 15 15 15 15 | 15.00 | 15 |
-
-The first code after each 60 mV step still carries part of the step (the
-rings answer with a time constant near 0.1 us), and the gain is about 2 % high
-at tt after the one trim of R. Both configurations end in SIGNOFF OPEN: what
-fails is in `signoff/pending`, which CI prints, and is the model, the logic
-bench and flow, and core_code, which signoff counts as met on the schematic
-only because core5 runs the bias from its schematic. Both planted faults were
-caught. The 300-sample offset run, the crossed corners, the runs the review
-asked for and the cost of CI are in doc/notes (offset-300.md,
-crossed-corners.md, review-runs.md, cost.md).
+CI prints `signoff/pending`, the rows and parts not met or not built, and
+both configurations end in SIGNOFF OPEN because of them. The four planted
+faults (window_ratio, gray_decode and restorer_latch in signoff/lunro.toml,
+core_cap_net in signoff/lunro_core.toml) were all caught. The 300-sample offset
+run, the crossed corners, the runs the review asked for and the cost of CI are
+in doc/notes (offset-300.md, crossed-corners.md, review-runs.md, cost.md).
 
 ## Design
 
@@ -132,6 +107,19 @@ extraction of the core with each transistor's fingers merged into one device
 (`scripts/merge_fingers.py`), because the finger-by-finger netlist cost three
 times as much to simulate.
 
+The real-number model (`rtl/lunro_model.sv`) runs each ring at
+f0 (1 + s (VDDA - 1.8 V)) +- (KADC x + k3 x^3) / 2 with x = dV - offset, and
+integrates each ring's phase exactly between events, so it gives its exact mean
+code with no counting residue. Its bench (`scripts/lunro_model.py`, bench model)
+fits the five parameters to the extracted core at each corner from levels
+between the nine inputs, each measured over whole beats of the two rings so
+that any pull between them within a beat cancels, and then compares the model
+with the transistors at the nine inputs. The logic bench drives the RTL
+from the model in Icarus, and `flow/run.sh` takes the logic through the stock
+OpenROAD flow. The two ring counters are one module instantiated twice; the
+kit's adder map made their increment too slow at the slow corner, so the flow
+lets abc map it (`doc/notes/flow-adder-map.md`).
+
 ## Layout of the project
 
 | folder | content |
@@ -145,7 +133,7 @@ times as much to simulate.
 | scripts/ | measurement scripts that benches run after ngspice, and the finger merge of the extracted core |
 | signoff/ | the sign-off configurations (lunro.toml and, for the drawn core, lunro_core.toml), the locked limits and the pending list |
 | tests/ | unit tests of the measurement scripts, the Icarus test of the logic, and the planted faults |
-| doc/ | the design review table and notes on design failures |
+| doc/ | the datasheet and its plots, the design review table and notes on design failures |
 
 ## Tools
 

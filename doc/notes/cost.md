@@ -1,10 +1,54 @@
 # Simulation cost
 
 The budget for the whole of CI is 180 CPU-minutes of simulation, so that eight
-cores finish in about 30 minutes and two within CI's 120. It is not met yet:
-two CI runs of the same benches read 198 and 239 CPU-minutes.
+cores finish in about 30 minutes and two within CI's 120. The CI run of commit
+484c1f6, with the model bench, the flow and all four planted faults, took
+161 CPU-minutes of ngspice and about 3 of the flow, 164 in all.
 
-## Two CI runs of the same benches
+## The CI run of 484c1f6
+
+`.ci/run` in a fresh clone with ../shared beside it and an empty HOME, on this
+8-core machine, 2026-12-21, 04:47 to 05:21 (2,023 s wall, exit 0), with nothing
+else running. The table is ngspice's "Total analysis time" of each run, made by
+`python3 scripts/cpu_table.py build/signoff/lunro build/signoff/lunro_core` in
+the clone:
+
+| configuration | bench | corner | CPU s |
+|---|---|---|---|
+| lunro | convert9 | tt | 642 |
+| lunro | convert5 | tt, ss_cold, ff_hot | 349, 327, 393 |
+| lunro | offset | tt, ss_cold, ff_hot | 48, 45, 51 |
+| lunro | offset | tt, 30 samples | 1357 |
+| lunro | ripple | tt, ss_cold, ff_hot | 292, 283, 291 |
+| lunro | wake | tt, ss_cold, ff_hot | 259, 256, 279 |
+| lunro | window | tt, ss_cold, ff_hot | 332, 322, 334 |
+| lunro | startup (two transients) | tt, ss_cold, ff_hot | 97, 92, 102 |
+| lunro | power | tt, ff_hot | 49, 48 |
+| lunro | model | tt, ss_cold, ff_hot | 421, 416, 424 |
+| lunro, fault window_ratio | window | tt, ss_cold, ff_hot | 251, 245, 227 |
+| lunro, fault restorer_latch | model | tt, ss_cold, ff_hot | 340, 315, 320 |
+| lunro_core | core5 | tt, ss_cold, ff_hot | 155, 147, 159 |
+| total | | | 9,666 s |
+
+The logic bench and its fault run in Icarus in a few seconds. The flow's CPU
+was not in that run's log (its script read the CPU time of a subshell, which is
+mended since); its own runs took 161 to 220 CPU-s (doc/notes/flow-adder-map.md
+names the runs). The layout, extraction and logic builds take about two minutes
+of the wall time, and the layout fault one LVS of a few seconds.
+
+The previous run of commit a6079c5, the same benches before the restorer fault
+was moved to a latch width that every corner can measure, read 152 CPU-minutes
+for signoff/lunro.toml alone.
+
+## What took the cost down
+
+chgtol = 1e-13 (doc/notes/timestep.md) took out about 45 % of every bench: the
+fast edges of the restorers and of the kit's clock buffers had held the step
+down by their charge error. Without it, the earlier runs below would have had
+no room for the model bench (about 7 CPU-minutes a corner) and its fault's
+rerun.
+
+## Two earlier CI runs, before chgtol
 
 `.ci/run` ran twice in a fresh clone with ../shared beside it and an empty
 HOME, on this 8-core machine (/tmp/w/run_ci.sh pattern: `git clone`, then
@@ -80,11 +124,13 @@ rerun added back about 30 CPU-minutes of what was saved.
 
 ## What is left to take out
 
-In order of size: the 30 offset samples (35 to 46 CPU-minutes, 2.7 us each,
-most of it settling before and between three 30-period windows), the window
-bench and its fault's rerun (50 to 55), and the four conversion benches (43 to
-57). Shorter lead-ins now that the rings settle within 0.6 us of EN (ripple's
-reference and first ripple section, the window's first hold, convert and core5
-before the first level) would take out about 10 CPU-minutes. The model bench
-and the model fault still have to fit as well (DR18), so the budget will need
-a larger step than these.
+The budget holds with 16 CPU-minutes to spare on a quiet machine, but the
+earlier runs read up to 35 % apart for the same decks when the host was busy,
+so a loaded machine can still go over. In order of size: the 30 offset samples
+(23 CPU-minutes, 2.7 us each, most of it settling before and between three
+30-period windows), the model bench and its fault's rerun (36), the window
+bench and its fault's rerun (28), and the four conversion benches (28). The
+model bench alone is over the plan's 5 CPU-minutes a corner at about 7: its 27
+us are the nine inputs' four samples each (18 us) and the settling that a fit
+level needs after each step (0.6 us, for the 0.12 us time constant of the
+rings' VG), which is listed in signoff/pending.

@@ -79,7 +79,7 @@ option added, 2026-12-21, under load from other runs), against the CI run of
 | convert5 | code error 0.25 LSB | 0.25 | 580 s | 312 s |
 | ripple | shift 0.031 LSB | 0.029 | 424 s | 248 s |
 | window | trips 58.93, 39.98, -58.88, -39.96 mV | 59.06, 39.37, -59.48, -39.67 | 487 s | 276 s |
-| wake | 1.719 us, no bad valid code | 1.725 us, none | 380 s | 269 s |
+| wake (logic with 8 counts a ring for VALID) | 1.719 us, no bad valid code | 1.725 us, none | 380 s | 269 s |
 | offset (nominal) | 0.605 mV, slope 272.9 kHz/mV | 0.744 mV, 272.8 | 82 s | 39 s |
 | startup | 1.0015 | 1.0009 | 187 s | 122 s |
 | power | 183.6 uW, 2.2 nA | 183.4 uW, 2.2 nA | 82 s | 53 s |
