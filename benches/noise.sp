@@ -3,7 +3,8 @@ lunro noise: input-referred noise of the pair and its loads, an estimate from .n
 .include ../spice/lunro_pair.spice
 
 * The rings copy the load currents, so the noise that reaches them is that of
-* VNA - VNB. The copies' gates add capacitance that moves nothing below 1 MHz.
+* VNA - VNB. The copy devices are not in this deck, so their gate capacitance
+* on VNA and VNB is left out.
 xbias iref en vbp vbpc vbn vdda vssa lunro_bias
 xpair vfb vref vbp vbpc en vna vnb vdda vssa lunro_pair
 cvbn vbn vssa 50f

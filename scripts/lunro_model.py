@@ -285,11 +285,12 @@ def fit_parameters(segments, edges, vdd):
         raise BenchError("no fit level near dV = 0 for the centre frequency")
 
     kadc, offset, k3 = fit_difference(fit_levels, fit_differences)
-    supply_per_v = (supply[SUPPLY_STEP_VOLTS] / supply[0.0] - 1) / SUPPLY_STEP_VOLTS
+    # The model's centre frequency is linear in VDDA: fc = f0 + slope (VDDA - 1.8 V).
+    # The slope is taken at 210 mV in proportion to the ring frequency there.
     centre = float(np.mean(centres))
-    f0 = centre / (1 + supply_per_v * (vdd - VDDA_NOMINAL))
-    # referred to f0 at 1.8 V rather than to the corner's own supply
-    supply_per_v = supply_per_v * centre / f0
+    slope_hz_per_v = centre * (supply[SUPPLY_STEP_VOLTS] / supply[0.0] - 1) / SUPPLY_STEP_VOLTS
+    f0 = centre - slope_hz_per_v * (vdd - VDDA_NOMINAL)
+    supply_per_v = slope_hz_per_v / f0
     return {
         "f0_hz": f0,
         "supply_per_v": supply_per_v,
@@ -317,31 +318,41 @@ def read_parameters(path):
 
 # model runs
 
-def compile_model(run_dir):
+def compile_bench(build, name, rtl):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
-    binary = run_dir / "model_tb.vvp"
-    result = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(binary),
-         str(ROOT / "rtl" / "lunro_model.sv"), str(ROOT / "benches" / "model_tb.sv")],
-        capture_output=True, text=True)
+    binary = build / f"{name}.vvp"
+    sources = [ROOT / "rtl" / file for file in rtl] + [ROOT / "benches" / f"{name}.sv"]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)],
+                            capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed:\n{result.stdout}{result.stderr}")
     return binary
 
 
+def compile_model(build):
+    return compile_bench(build, "model_tb", ["lunro_model.sv"])
+
+
+def compile_model_logic(build):
+    return compile_bench(build, "model_logic_tb", ["lunro_model.sv", "lunro_counters.sv", "lunro_logic.sv"])
+
+
+def run_vvp(binary, plusargs, build, name):
+    result = subprocess.run(["vvp", "-n", str(binary), *plusargs], capture_output=True, text=True, cwd=build)
+    (build / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise BenchError(f"vvp failed for {name}:\n{result.stdout[-2000:]}{result.stderr}")
+    return result.stdout
+
+
 def run_model(binary, parameters_path, levels_mv, vdda, windows, run_dir, name):
     levels_path = run_dir / f"{name}_levels.txt"
     levels_path.write_text("".join(f"{level}\n" for level in levels_mv))
-    result = subprocess.run(
-        ["vvp", "-n", str(binary), f"+lunro_params={parameters_path}", f"+levels={levels_path}",
-         f"+vdda={vdda}", f"+windows={windows}"],
-        capture_output=True, text=True, cwd=run_dir)
-    (run_dir / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise BenchError(f"vvp failed for {name}:\n{result.stdout}{result.stderr}")
-    return parse_model_output(result.stdout, levels_mv)
+    text = run_vvp(binary, [f"+lunro_params={parameters_path}", f"+levels={levels_path}",
+                            f"+vdda={vdda}", f"+windows={windows}"], run_dir, name)
+    return parse_model_output(text, levels_mv)
 
 
 def parse_model_output(text, levels_mv):
@@ -426,29 +437,6 @@ def bench(args):
 
 # make inl and make ripple-long: the model with the conversion logic
 
-def compile_model_logic(build):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise BenchError(f"{tool} is not on PATH")
-    binary = build / "model_logic_tb.vvp"
-    sources = [ROOT / "rtl" / name for name in ("lunro_model.sv", "lunro_counters.sv", "lunro_logic.sv")]
-    result = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(binary), *map(str, sources),
-         str(ROOT / "benches" / "model_logic_tb.sv")],
-        capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"iverilog failed:\n{result.stdout}{result.stderr}")
-    return binary
-
-
-def run_vvp(binary, plusargs, build, name):
-    result = subprocess.run(["vvp", "-n", str(binary), *plusargs], capture_output=True, text=True, cwd=build)
-    (build / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise BenchError(f"vvp failed for {name}:\n{result.stdout[-2000:]}{result.stderr}")
-    return result.stdout
-
-
 def transitions(levels_mv, mean_codes):
     """Input of each code transition, where the mean code crosses k - 1/2, in mV."""
     levels = np.asarray(levels_mv, dtype=float)
@@ -499,7 +487,8 @@ def model_inl(args):
         if len(means) != len(SWEEP_LEVELS_MV):
             raise BenchError(f"{corner}: {len(means)} levels read of {len(SWEEP_LEVELS_MV)}")
         mean_codes = np.array([means[float(level)] for level in SWEEP_LEVELS_MV])
-        codes, width, dnl, inl_codes = linearity(transitions(SWEEP_LEVELS_MV, mean_codes))
+        found = transitions(SWEEP_LEVELS_MV, mean_codes)
+        codes, width, dnl, inl_codes = linearity(found)
         exact, _ = run_model(exact_binary, parameters_path, SWEEP_LEVELS_MV, vdda, WINDOWS_PER_LEVEL,
                              build, f"exact_{corner}")
         exact_inl, exact_error = inl(SWEEP_LEVELS_MV, exact)
@@ -511,7 +500,7 @@ def model_inl(args):
             stream.write("# code transition_mv dnl_lsb inl_lsb\n")
             for index, code in enumerate(codes):
                 step = f"{dnl[index]:+.4f}" if index < dnl.size else "nan"
-                stream.write(f"# {code} {transitions(SWEEP_LEVELS_MV, mean_codes)[code]:.3f} {step} {inl_codes[index]:+.4f}\n")
+                stream.write(f"# {code} {found[code]:.3f} {step} {inl_codes[index]:+.4f}\n")
         line = (f"{corner}: code width {width:.3f} mV, DNL {dnl.min():+.3f} to {dnl.max():+.3f} LSB, "
                 f"INL {inl_codes.min():+.3f} to {inl_codes.max():+.3f} LSB from {args.samples} codes a level; "
                 f"exact-mean INL {exact_inl:.4f} LSB ({table})")

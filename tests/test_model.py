@@ -182,3 +182,31 @@ def test_a_stopped_ring_counts_nothing():
 def test_a_ring_that_never_started_fails():
     with pytest.raises(bench.BenchError):
         bench.phase(np.array([1e-6]), [0.5e-6, 2e-6])
+
+
+def test_fit_parameters_recover_the_model_from_its_own_rings():
+    # rings that follow the model's equations exactly, level by level, at 1.62 V
+    vdd = 1.62
+    segments = bench.schedule()
+    time = np.linspace(0, segments[-1].stop + 50e-9, 2_000_001)
+    frequency_a = np.zeros_like(time)
+    frequency_b = np.zeros_like(time)
+    for segment in segments:
+        inside = (time >= segment.start) & (time <= segment.stop + 50e-9)
+        x = segment.dv_mv * 1e-3 - PARAMETERS["offset_v"]
+        centre = PARAMETERS["f0_hz"] * (1 + PARAMETERS["supply_per_v"] * (vdd + segment.supply_offset - 1.8))
+        difference = PARAMETERS["kadc_hz_per_v"] * x + PARAMETERS["k3_hz_per_v3"] * x ** 3
+        frequency_a[inside] = centre + difference / 2
+        frequency_b[inside] = centre - difference / 2
+    edges = {}
+    for key, frequency in (("a", frequency_a), ("b", frequency_b)):
+        phase = np.concatenate([[0], np.cumsum(frequency[1:] * np.diff(time))])
+        crossing = np.flatnonzero(np.floor(phase[1:]) > np.floor(phase[:-1]))
+        target = np.floor(phase[crossing + 1])
+        edges[key] = time[crossing] + (target - phase[crossing]) / (phase[crossing + 1] - phase[crossing]) * (
+            time[crossing + 1] - time[crossing])
+    fitted = bench.fit_parameters(segments, edges, vdd)
+    assert fitted["f0_hz"] == pytest.approx(PARAMETERS["f0_hz"], rel=1e-4)
+    assert fitted["supply_per_v"] == pytest.approx(PARAMETERS["supply_per_v"], rel=2e-2)
+    assert fitted["kadc_hz_per_v"] == pytest.approx(PARAMETERS["kadc_hz_per_v"], rel=1e-4)
+    assert fitted["offset_v"] == pytest.approx(PARAMETERS["offset_v"], abs=2e-6)

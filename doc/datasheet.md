@@ -107,14 +107,17 @@ The model bench fits the real-number model (rtl/lunro_model.sv) to the core at
 each corner from levels between the nine inputs, then compares the model's
 exact mean code with the transistors' mean code from interpolated ring edges
 over four samples at each of the nine inputs. Parameters from the same CI run,
-extracted core:
+extracted core, except f0 and the supply sensitivity at ss_cold: that run took
+the supply term in proportion rather than as the model's linear one and read f0
+0.3 % high there, and these two are refitted from the ring edges of the final
+CI run with the linear term, which the bench now uses.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | KADC, slope of f_a - f_b | 273.8 kHz/mV | 266.4 kHz/mV | 275.6 kHz/mV |
-| f0, each ring at dV = 0 and 1.8 V | 98.0 MHz | 96.2 MHz | 105.4 MHz |
+| f0, each ring at dV = 0 and 1.8 V | 98.0 MHz | 95.9 MHz | 105.4 MHz |
 | offset | +0.70 mV | +0.68 mV | +0.81 mV |
-| supply sensitivity of f0 | 9.1 %/V | 28.5 %/V | 3.2 %/V |
+| supply sensitivity of f0 | 9.1 %/V | 28.6 %/V | 3.2 %/V |
 | third-order term of f_a - f_b | -4.2e-6 kHz/mV^3 | -1.15e-4 kHz/mV^3 | -6.1e-6 kHz/mV^3 |
 
 The ideal slope is 266.7 kHz/mV (two counts a code over 500 ns), so the gain
