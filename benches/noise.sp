@@ -5,8 +5,9 @@ lunro noise: input-referred noise of the pair and its loads, an estimate from .n
 * The rings copy the load currents, so the noise that reaches them is that of
 * VNA - VNB. The copy devices are not in this deck, so their gate capacitance
 * on VNA and VNB is left out.
-xbias iref en vbp vbpc vbn vdda vssa lunro_bias
-xpair vfb vref vbp vbpc en vna vnb vdda vssa lunro_pair
+xlevel en en_a vdda vddd vssa vssd lunro_level
+xbias iref en_a vbp vbpc vbn hold_n vdda vssa lunro_bias
+xpair vfb vref vbp vbpc en_a hold_n vna vnb vdda vssa lunro_pair
 cvbn vbn vssa 50f
 
 vrail rail 0 {vdd}

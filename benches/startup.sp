@@ -7,7 +7,7 @@ lunro startup: tail current 3 us into a supply ramp with EN tied high, over a se
 .include ../spice/lunro_window.spice
 
 * the window and its flag loads, as in the fixture
-xwin vna vnb vbn en win_hi win_lo vdda vddd vssa vssd lunro_window
+xwin vna vnb vbn en_a win_hi win_lo vdda vddd vssa vssd lunro_window
 .include flag_loads.spice
 
 * rail from 0 to vdd in 1 us, or held at vdd with ramp_from=1 for the settled run

@@ -3,9 +3,10 @@ lunro window_static: both comparators on a slow ramp, for their static trips and
 .include supplies.spice
 
 * bias, pair and window on their own; the rings only load VNA and VNB
-xbias iref en vbp vbpc vbn vdda vssa lunro_bias
-xpair vfb vref vbp vbpc en vna vnb vdda vssa lunro_pair
-xwin vna vnb vbn en win_hi win_lo vdda_win vddd vssa vssd lunro_window
+xlevel en en_a vdda vddd vssa vssd lunro_level
+xbias iref en_a vbp vbpc vbn hold_n vdda vssa lunro_bias
+xpair vfb vref vbp vbpc en_a hold_n vna vnb vdda vssa lunro_pair
+xwin vna vnb vbn en_a win_hi win_lo vdda_win vddd vssa vssd lunro_window
 vsense_win vdda vdda_win 0
 xdecap vdda vddd vssa vssd lunro_decap
 cwh win_hi vssd 5f

@@ -252,8 +252,8 @@ set R2 sky130_fd_pr__res_high_po_2p85
 set tail_a [list mos $P 10 8 3 {ta VBP VDDA VDDA}]
 set tail_b [list mos $P 10 8 3 {tb VBP VDDA VDDA}]
 set tail_dummy [list mos $P 10 8 2 {VDDA VDDA VDDA VDDA}]
-set hold_a [list mos $P 0.42 0.15 1 {ta EN VDDA VDDA}]
-set hold_b [list mos $P 0.42 0.15 1 {tb EN VDDA VDDA}]
+set hold_a [list mos $P 0.42 0.15 1 {ta HOLD_N VDDA VDDA}]
+set hold_b [list mos $P 0.42 0.15 1 {tb HOLD_N VDDA VDDA}]
 set casc_a [list mos $P 10 1 3 {sa VBPC ta VDDA}]
 set casc_b [list mos $P 10 1 3 {sb VBPC tb VDDA}]
 
@@ -262,6 +262,8 @@ set casc_b [list mos $P 10 1 3 {sb VBPC tb VDDA}]
 # same wiring, and the gates that make run and pre_b stand at the row ends.
 set precharge_a [list mos $P 10 1 3 {pra VBP VDDA VDDA}]
 set precharge_b [list mos $P 10 1 3 {prb VBP VDDA VDDA}]
+set hold_pra [list mos $P 0.42 0.15 1 {pra EN VDDA VDDA}]
+set hold_prb [list mos $P 0.42 0.15 1 {prb EN VDDA VDDA}]
 set switch_a [list mos $P 2 0.15 1 {VNA pre_b pra VDDA}]
 set switch_b [list mos $P 2 0.15 1 {VNB pre_b prb VDDA}]
 set detector_a [list mos $NL 4 2 1 {vnlow VNA VSSA VSSA}]
@@ -311,7 +313,7 @@ set group_b [list $load_dummy $copy_b $load_b $copy_b $load_dummy]
 set rows [list \
     [list down c0 $hold_a $tail_dummy $tail_a $tail_b $tail_dummy $hold_b] \
     [list up c0 $tail_dummy $tail_b $tail_a $tail_dummy] \
-    [list down c1 {*}$run_nor $precharge_a $casc_a $casc_b $precharge_b {*}$precharge_nand] \
+    [list down c1 {*}$run_nor $hold_pra $precharge_a $casc_a $casc_b $precharge_b $hold_prb {*}$precharge_nand] \
     [list up c1 {*}$enable_inverter $detector_a $switch_a $casc_b $casc_a $switch_b $detector_b {*}$detector_pulls] \
     [list up c2 $pair_dummy $pair_a $pair_b $pair_a $pair_b $pair_dummy] \
     [list down c3 $pair_dummy $pair_b $pair_a $pair_b $pair_a $pair_dummy] \
@@ -567,7 +569,7 @@ foreach p [lsort -command {apply {{a b} {
 }
 
 # spines for nets in more than one channel and for the ports
-set ports {VFB VREF VBP VBPC EN VNA VNB VDDA VSSA}
+set ports {VFB VREF VBP VBPC EN HOLD_N VNA VNB VDDA VSSA}
 set taps {a_t1 TA1 a_t2 TA2 b_t1 TB1 b_t2 TB2}
 set spines {}
 foreach net [array names channels_of] {

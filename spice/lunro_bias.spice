@@ -1,5 +1,5 @@
 * lunro_bias: IREF mirrors, low-voltage cascode bias, wake-up boost and power-down
-.subckt lunro_bias IREF EN VBP VBPC VBN VDDA VSSA
+.subckt lunro_bias IREF EN VBP VBPC VBN HOLD_N VDDA VSSA
 
 * enable buffers
 xen_inv_n en_n EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -18,6 +18,14 @@ xkick_nand_n1 kick_n en_buf kick_stack VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 xkick_nand_n2 kick_stack kick_early VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkick_nand_p1 kick_n en_buf VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkick_nand_p2 kick_n kick_early VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Tail hold release: HOLD_N rises only once EN is high and the kick is over. The tail's mid
+* nodes are held to VDDA until then, because the kick drags VBPC down faster than the tail
+* mirror turns on, and a floating ta or tb followed it to -1.9 V at ff_hot.
+xhold_p1 hold_mid en_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhold_p2 HOLD_N kick_early hold_mid VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhold_n1 HOLD_N en_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhold_n2 HOLD_N kick_early VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * boost timer, about 0.2 us: 360 kOhm and 1 pF
 xboost_res en_buf boost_rc VSSA sky130_fd_pr__res_high_po w=0.35 l=360
@@ -64,10 +72,11 @@ xvbn_diode VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=
 * kick. nref is pulled to VDDA for about 30 ns, so every sink drags VBP and VBPC below their
 * final values, and the pilot then pulls VBP back up from below.
 xkick_pull nref kick_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* hold the mirror drains up during the kick. Left floating, the fast gate edge pumps them
-* several volts below ground in the models.
-xhold_rep_mid rep_mid kick_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhold_vbn_mid vbn_mid kick_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Hold the mirror drains up through the kick and the boost. Left floating, the gate edge pumps
+* them several volts below ground in the models, and at ss_cold VBP is still falling when the
+* kick ends: released with the kick, rep_mid reached -1.66 V (power bench, ss_cold).
+xhold_rep_mid rep_mid boost_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhold_vbn_mid vbn_mid boost_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * boost pilot, a short pfet diode at 40 uA with little gate area that brings VBP close to
 * final during the boost (18.8/1 in four fingers). With the drawn core it leaves VBP about
@@ -80,6 +89,12 @@ xpilot_sink_bot pilot_sink_mid nref_boost VSSA VSSA sky130_fd_pr__nfet_01v8 w=20
 xpilot pilot VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=18.8 l=1 nf=4 ad=2.726 as=4.089 pd=19.96 ps=29.94
 * the pilot's sink hangs on the pilot's side of this switch, so both leave VBP at the same instant
 xpilot_switch pilot boost VBP VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The sink's gate steps by more than a volt at each end of the boost, and its drain and mid
+* node follow through the wide device's overlap: the pilot rose 0.56 V over VDDA at the kick
+* and the mid node fell to -0.25 V when the boost ended (power bench, tt). Both are held
+* until the kick is over and again from the end of the boost.
+xoff_pilot pilot HOLD_N VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_pilot_sink_mid pilot_sink_mid boost_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down. The VBP and VBPC pull-ups are 1/0.15 to bring VBP within 10 mV of VDDA in under
 * 0.2 us, and the rest only hold nodes.
@@ -87,19 +102,18 @@ xoff_vbp VBP EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xoff_vbpc VBPC EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff_rep_mid rep_mid EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff_vbn_mid vbn_mid EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xoff_pilot pilot EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff_vbn VBN en_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff_nref nref en_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff_ref_mid ref_mid en_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff_rep_sink_mid rep_sink_mid en_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff_cas_sink_mid cas_sink_mid en_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xoff_pilot_sink_mid pilot_sink_mid en_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * estimated wire loads
 cw_vbp VBP VSSA 10f
 cw_vbpc VBPC VSSA 10f
 cw_vbn VBN VSSA 5f
 cw_nref nref VSSA 3f
+cw_hold HOLD_N VSSA 10f
 cw_kick_rc kick_rc VSSA 1f
 cw_boost_rc boost_rc VSSA 1f
 .ends lunro_bias

@@ -1,6 +1,6 @@
 * lunro_core: input pair and both rings, the drawn core
-.subckt lunro_core VFB VREF VBP VBPC EN TA1 TA2 TB1 TB2 VNA VNB VDDA VSSA
-xpair VFB VREF VBP VBPC EN VNA VNB VDDA VSSA lunro_pair
+.subckt lunro_core VFB VREF VBP VBPC EN HOLD_N TA1 TA2 TB1 TB2 VNA VNB VDDA VSSA
+xpair VFB VREF VBP VBPC EN HOLD_N VNA VNB VDDA VSSA lunro_pair
 * ring A runs on the VREF-side branch, so a positive dV speeds it up
 xringa VNA run TA1 TA2 VDDA VSSA lunro_ring
 xringb VNB run TB1 TB2 VDDA VSSA lunro_ring
@@ -33,4 +33,9 @@ xprea pra VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=30 l=1 nf=3 ad=8.7 as=8.7 pd=6
 xpreb prb VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=30 l=1 nf=3 ad=8.7 as=8.7 pd=62 ps=62
 xpsa VNA pre_b pra VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpsb VNB pre_b prb VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Hold the precharge drains at VDDA in power-down. Left floating there, VBP's rise at
+* power-down lifted them 0.34 V over VDDA through the precharge devices' overlap (power
+* bench, ss_cold); tied to the clamped loads instead, they fell to -0.42 V at the kick (ff_hot).
+xhpa pra EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhpb prb EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends lunro_core

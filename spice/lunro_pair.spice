@@ -1,5 +1,5 @@
 * lunro_pair: degenerated pfet_01v8 pair, split cascoded tail, lvt diode loads
-.subckt lunro_pair VFB VREF VBP VBPC EN VNA VNB VDDA VSSA
+.subckt lunro_pair VFB VREF VBP VBPC EN HOLD_N VNA VNB VDDA VSSA
 
 * tail halves, 10 uA each; long L for matching, weak to moderate inversion for headroom
 xmta ta VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=8 nf=6 ad=17.4 as=17.4 pd=75.8 ps=75.8
@@ -29,7 +29,7 @@ xmia enb EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xmib enb EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xmpa VNA enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpb VNB enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* hold the tail mid nodes at VDDA in power-down, where mirror and cascode are both off
-xmha ta EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xmhb tb EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* hold the tail mid nodes at VDDA in power-down and through the bias kick
+xmha ta HOLD_N VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xmhb tb HOLD_N VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends lunro_pair
