@@ -5,7 +5,7 @@
 vsense_a rail vdda_pkg 0
 la vdda_pkg vdda_r 1n
 ra vdda_r vdda 1
-vshift_d rail vddd_pkg {vddd - vdd}
+vshift_d rail vddd_pkg {vdd - vddd}
 ld vddd_pkg vddd_r 1n
 rd vddd_r vddd 1
 vssa vssa 0 0
