@@ -10,22 +10,30 @@ include mk/study.mk
 include mk/window.mk
 include mk/model.mk
 include mk/flow.mk
+include mk/setup.mk
 
 .PHONY: all sim test unit signoff headroom clean
 
 all: logic
 
-# typical nine-input conversion, one line a level
-sim: logic
-	signoff sim signoff/lunro.toml convert9 --corner tt
+# Typical nine-input conversion, one line a level. The run is one ngspice of about 1,000
+# CPU-s, so a line every 30 s shows that it is alive.
+sim: logic layout python-packages
+	@echo "make sim: convert9 at tt, one transient of 23.6 us, about 17 minutes on one core"
+	@signoff sim signoff/lunro.toml convert9 --corner tt & run=$$!; start=$$SECONDS; \
+	while kill -0 $$run 2>/dev/null; do \
+		sleep 30; \
+		kill -0 $$run 2>/dev/null && echo "make sim: $$(( (SECONDS - start) / 60 )) min $$(( (SECONDS - start) % 60 )) s, simulating"; \
+	done; \
+	wait $$run
 	@grep -h '^# level_mv' build/signoff/lunro.sim.convert9/spec/convert9/tt/post.log
 
-test: logic layout unit signoff
+test: logic layout python-packages unit signoff
 
-unit:
+unit: python-packages
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: logic layout
+signoff: logic layout python-packages
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
