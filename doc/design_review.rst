@@ -45,8 +45,9 @@ First review (DR1 to DR13)
        KADC at tt from +9.3 % to +2.2 %).
      - Offset bench slope (``kadc_khz_mv``) on the extracted core at every
        corner; ``convert9`` at tt and ``convert5`` at every corner; ``make
-       crossed``. The model bench that prints KADC per corner is not built
-       yet.
+       crossed``; bench ``model``, which prints KADC at each corner (273.8,
+       266.4 and 275.6 kHz/mV at tt, ss_cold and ff_hot, CI run of 484c1f6,
+       extracted core).
    * - DR4
      - A kind-analog configuration for the drawn core had no locked limits.
      - medium
@@ -113,9 +114,10 @@ First review (DR1 to DR13)
      - The offset budget missed its own target.
      - medium
      - The budget is sigma <= 3.0 mV from the pair's slack.
-     - Bench ``offset`` (30 samples, row offset). The 300-sample run (``make
-       offset-300``) is not run yet. The first cut missed at -114 mV from the
-       rings' small bias devices (``doc/notes/offset-ring-bias.md``).
+     - Bench ``offset`` (30 samples, row offset) and ``make offset-300``
+       (300 samples, sigma 1.77 mV, ``doc/notes/offset-300.md``). The first
+       cut missed at -114 mV from the rings' small bias devices
+       (``doc/notes/offset-ring-bias.md``).
    * - DR13
      - A perfect model can still differ from the transistors by 0.75 LSB.
      - medium

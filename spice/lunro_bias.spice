@@ -72,11 +72,16 @@ xvbn_diode VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=
 * kick. nref is pulled to VDDA for about 30 ns, so every sink drags VBP and VBPC below their
 * final values, and the pilot then pulls VBP back up from below.
 xkick_pull nref kick_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Hold the mirror drains up through the kick and the boost. Left floating, the gate edge pumps
-* them several volts below ground in the models, and at ss_cold VBP is still falling when the
-* kick ends: released with the kick, rep_mid reached -1.66 V (power bench, ss_cold).
-xhold_rep_mid rep_mid boost_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhold_vbn_mid vbn_mid boost_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* hold the mirror drains up during the kick. Left floating, the fast gate edge pumps them
+* several volts below ground in the models.
+xhold_rep_mid rep_mid kick_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhold_vbn_mid vbn_mid kick_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* At ss_cold VBP is still falling when the kick ends, and rep_mid then fell to -1.66 V (power
+* bench). Held through the boost as well, the replica was shorted and the rings ran 1.3 %
+* slow 0.6 us after EN (offset bench, tt). A pfet diode to VDDA catches the node one
+* threshold down instead and passes nothing while the mirror runs 0.2 V below VDDA.
+xclamp_rep_mid rep_mid rep_mid VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp_vbn_mid vbn_mid vbn_mid VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * boost pilot, a short pfet diode at 40 uA with little gate area that brings VBP close to
 * final during the boost (18.8/1 in four fingers). With the drawn core it leaves VBP about

@@ -42,7 +42,7 @@ clocks themselves before IREF were not recorded in this run.
 `make ripple-counters`: the ripple bench at ss_cold with both ring counters
 synthesised to kit cells and simulated as transistors on the macro's VDDD,
 clocked by the restored rings, beside the logic in d_cosim. It was run on the
-tree of commit 2c936e4 in /work/main after `make layout`, as `signoff sim
+tree of commit 2c936e4 in the working copy after `make layout`, as `signoff sim
 signoff/lunro.toml ripple_counters --corner ss_cold`, from 22:41 to 01:00.
 
 | section | unquantised code (LSB) | shift from the reference (LSB) |
