@@ -13,10 +13,15 @@ them within 0.3 V of the rails at every corner. Each fault it found, and its fix
 | node | first seen | cause | fix |
 |---|---|---|---|
 | ta, tb | -1.96 V, ff_hot | holds released by EN, before the kick | a new core port HOLD_N, which the bias raises only once EN is high and the kick is over |
-| pilot | 0.56 V over VDDA, tt | the pilot sink's gate steps up by 1.3 V at the kick and its overlap lifts the drain | pull-up on HOLD_N, 1/0.15 |
+| pilot | 0.56 V over VDDA, tt | the pilot sink's gate steps up by 1.3 V at the kick and its overlap lifts the drain | pull-up on HOLD_N, 0.42/0.15 |
 | pilot_sink_mid | -0.25 V, tt | the same gate falls when the boost ends | pull-down on boost_n, 1/0.15 |
 | rep_mid | -1.66 V, ss_cold | at ss_cold VBP is still falling when the kick ends and its hold lets go | pfet diode to VDDA, which catches it one threshold down |
 | pra, prb | 0.34 V over VDDA, ss_cold | floating in power-down, lifted through the precharge devices' overlap as VBP rises | pull-ups on EN in power-down |
+
+The pilot's pull-up fights the kick while it holds. At 1/0.15 the rings settled about 0.1 us
+later at ss_cold and -120 mV (a scratch copy of the wake deck without the logic, each ring's
+rate over 100 ns against its rate at 1.3 us), and at 0.42/0.5 the pilot still reached 0.27 V
+over VDDA at tt, so it is 0.42/0.15, which costs about 20 ns there.
 
 Two fixes were tried and dropped. Holding rep_mid through the whole boost shorted the
 replica, and the rings ran 1.3 % slow 0.6 us after EN (offset bench, tt). Leaving the
@@ -32,4 +37,4 @@ After the fixes (power bench, schematic bias with the drawn core extracted):
 | ff_hot | -0.100 | 0.232 (rep_mid) |
 
 The planted fault tail_hold takes the kick out of HOLD_N again, and the power bench then
-reads ta at -1.93 V and tb at -1.96 V at ff_hot.
+reads ta at -1.93 V and tb at -1.95 V at ff_hot, and the pilot 0.52 V over VDDA at tt.
