@@ -19,7 +19,8 @@ test-logic:
 
 smoke-logic: logic
 	cd $(LOGIC_ROOT) && ngspice -b $(LOGIC_CASES)/cosim_smoke.sp
-	cd $(LOGIC_ROOT) && ngspice -b $(LOGIC_CASES)/counters_supply.sp
+	sed 's|@PDK_ROOT@|$(PDK_ROOT)|g' $(LOGIC_CASES)/counters_supply.sp > $(LOGIC_BUILD)/counters_supply.sp
+	cd $(LOGIC_ROOT) && ngspice -b $(LOGIC_BUILD)/counters_supply.sp
 
 # d_cosim library
 # vlnggen names its output after a source ending in .v, so for .sv sources it
@@ -39,7 +40,8 @@ $(LOGIC_BUILD)/lunro_logic_cosim.so: $(LOGIC_RTL)
 $(LOGIC_BUILD)/lunro_counters.json: $(LOGIC_ROOT)/rtl/lunro_counters.sv
 	test -f $(LOGIC_LIBERTY) || { echo "no liberty file $(LOGIC_LIBERTY), is PDK_ROOT set?"; exit 1; }
 	mkdir -p $(LOGIC_BUILD)
-	TMPDIR=/tmp yosys -q -l $(LOGIC_BUILD)/lunro_counters.yosys.log -p " \
+	mkdir -p $(LOGIC_BUILD)/tmp
+	TMPDIR=$(LOGIC_BUILD)/tmp yosys -q -l $(LOGIC_BUILD)/lunro_counters.yosys.log -p " \
 		read_liberty -lib $(LOGIC_LIBERTY); \
 		read_slang $<; \
 		synth -top lunro_counters -flatten; \

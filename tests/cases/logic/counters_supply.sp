@@ -1,7 +1,7 @@
 * Kit-cell counters on VDDD, ring A at 100 MHz
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include @PDK_ROOT@/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include build/logic/lunro_counters.spice
 
 * Supply and controls
