@@ -33,8 +33,8 @@ After the fixes (power bench, schematic bias with the drawn core extracted):
 | corner | lowest node, V | highest node over VDDA, V |
 |---|---|---|
 | tt | -0.136 (xpair.las) | 0.247 (rep_mid, at power-down) |
-| ss_cold | -0.165 (level shifter) | 0.215 (rep_mid) |
-| ff_hot | -0.100 | 0.232 (rep_mid) |
+| ss_cold | -0.168 (level shifter) | 0.215 (rep_mid) |
+| ff_hot | -0.100 (xpair.las) | 0.232 (rep_mid) |
 
 The planted fault tail_hold takes the kick out of HOLD_N again, and the power bench then
 reads ta at -1.93 V and tb at -1.95 V at ff_hot, and the pilot 0.52 V over VDDA at tt.
