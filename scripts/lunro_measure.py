@@ -24,6 +24,9 @@ MIN_POWERDOWN_SECONDS = 2e-6
 RING_TOLERANCE_COUNTS = 0.5
 WAKE_MARGIN_PERIODS = 2.5
 
+# A tap that swings less than this has a stopped ring behind it.
+MIN_TAP_SWING_VOLTS = 0.3
+
 # A digital column whose peak stays below this never went high.
 MIN_HIGH_VOLTS = 0.5
 
@@ -39,6 +42,11 @@ COLUMNS = {
     "ckb": "v(ckb)",
     "valid": "v(valid)",
     "dv": "v(dv)",
+    "tap_a": "v(ta1)",
+    "tap_b": "v(tb1)",
+    "clock_a": "v(cka_r)",
+    "clock_b": "v(ckb_r)",
+    "vddd": "v(vddd)",
     **{f"code{bit}": f"v(code{bit})" for bit in range(CODE_BITS)},
 }
 CODE_KEYS = [f"code{bit}" for bit in range(CODE_BITS)]
@@ -683,6 +691,78 @@ def wake(run, delay, min_powerdown, expected_phases=None):
     return lines
 
 
+# restorer
+
+def clock_edge_errors(tap_edges, clock_edges):
+    """Missed and extra clock edges over the tap's whole periods, and the number of periods.
+
+    Each tap period, shifted to centre on the clock's mean phase lag, must hold
+    exactly one clock edge, so any lag of the restorer is allowed.
+    """
+    tap_edges = np.asarray(tap_edges, dtype=float)
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    if tap_edges.size < 4:
+        raise MeasureError(f"{tap_edges.size} tap edges, at least 4 are needed")
+    clock_edges = clock_edges[(clock_edges >= tap_edges[0]) & (clock_edges <= tap_edges[-1])]
+    phases = ring_phase(tap_edges, clock_edges) if clock_edges.size else np.empty(0)
+    lag = 0.5
+    if phases.size:
+        angle = np.angle(np.mean(np.exp(2j * np.pi * phases)))
+        lag = (angle / (2 * np.pi)) % 1
+
+    first = int(np.ceil(1.5 - lag))
+    last = int(np.floor(tap_edges.size - 0.5 - lag))
+    periods = np.arange(first, last + 1)
+    counts = np.array([np.sum(np.abs(phases - lag - period) < 0.5) for period in periods])
+    missed = int(np.sum(counts == 0))
+    extra = int(np.sum(np.maximum(counts - 1, 0)))
+    return missed, extra, periods.size
+
+
+def low_level(time, values, threshold):
+    """Median over time of the part of a column below threshold, or None if it never goes there."""
+    lower = values < threshold
+    if not lower.any():
+        return None
+    levels = values[lower]
+    weights = np.gradient(time)[lower]
+    order = np.argsort(levels, kind="stable")
+    cumulative = np.cumsum(weights[order])
+    return float(levels[order][np.searchsorted(cumulative, cumulative[-1] / 2)])
+
+
+def restorer(run, windows):
+    lines = []
+    for label, start, stop in windows:
+        inside = (run.time >= start) & (run.time <= stop)
+        if inside.sum() < 3:
+            raise MeasureError(f"{run.path}: the window {label} from {start:.6g} s to {stop:.6g} s holds no run")
+        time = run.time[inside]
+        supply = float(np.median(run.column("vddd")[inside]))
+        for ring in ("a", "b"):
+            tap = run.column(f"tap_{ring}")[inside]
+            clock = run.column(f"clock_{ring}")[inside]
+            swing = float(tap.max() - tap.min())
+            name = f"ring {ring.upper()} at {label}"
+            if swing < MIN_TAP_SWING_VOLTS:
+                raise MeasureError(f"{run.path}: {name}: the tap swings {swing:.3f} V, so the ring has stopped")
+            tap_edges = rising_edges(time, tap, float(tap.min()) + swing / 2, HYSTERESIS * swing)
+            clock_edges = rising_edges(time, clock, supply / 2, HYSTERESIS * supply)
+            try:
+                missed, extra, periods = clock_edge_errors(tap_edges, clock_edges)
+            except MeasureError as error:
+                raise MeasureError(f"{run.path}: {name}: {error}") from None
+            frequency = (tap_edges.size - 1) / (tap_edges[-1] - tap_edges[0])
+            low = low_level(time, clock, supply / 2)
+            high = high_level(time, clock) if clock.max() > supply / 2 else None
+            levels = " ".join(f"{level:.3f} V" if level is not None else "none"
+                              for level in (low, high))
+            lines.append(f"# {name}: {frequency / 1e6:.2f} MHz, {periods} tap periods, "
+                         f"{missed} clock edges missed, {extra} extra, clock low and high {levels}")
+            lines.append(f"edge_errors = {missed + extra}")
+    return lines
+
+
 # command line
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -729,6 +809,10 @@ def parser():
     wake_parser = kinds.add_parser("wake", parents=[common], help="time from each EN rise to settled codes and ring counts")
     wake_parser.add_argument("--phases", type=int, help="fail unless EN rises exactly this many times")
     wake_parser.add_argument("--min-powerdown", type=spice_number, default=MIN_POWERDOWN_SECONDS, metavar="TIME", help="shortest power-down before a later wake-up (default 2u)")
+
+    restorer_parser = kinds.add_parser("restorer", parents=[common], help="missed and extra restored clock edges against each ring's tap")
+    restorer_parser.add_argument("--window", nargs=3, action="append", required=True,
+                                 metavar=("LABEL", "START", "STOP"), help="a window to judge, named by its input")
     return top
 
 
@@ -750,6 +834,12 @@ def main(argv=None):
         elif arguments.kind == "ripple":
             windows = {name: getattr(arguments, name) for name in ("reference", "phase0", "phase90")}
             lines = ripple(run, arguments.delay, windows, arguments.by_index)
+        elif arguments.kind == "restorer":
+            try:
+                windows = [(label, spice_number(start), spice_number(stop)) for label, start, stop in arguments.window]
+            except argparse.ArgumentTypeError as error:
+                raise MeasureError(f"--window: {error}") from None
+            lines = restorer(run, windows)
         else:
             lines = wake(run, arguments.delay, arguments.min_powerdown, arguments.phases)
     except MeasureError as error:

@@ -668,6 +668,73 @@ def test_wake_needs_settled_power_down_and_a_last_phase(tmp_path, capsys):
     assert code != 0 and "2 wake-ups, expected 3" in err
 
 
+# restorer
+
+TAP_PERIOD = 10e-9
+
+
+def tap_edges(count=31, start=100e-9):
+    return start + TAP_PERIOD * np.arange(count)
+
+
+def test_restored_clock_at_any_lag_has_no_errors():
+    taps = tap_edges()
+    for lag in (0.3e-9, 3e-9, 9.7e-9):
+        missed, extra, periods = measure.clock_edge_errors(taps, taps + lag)
+        assert (missed, extra) == (0, 0) and periods >= 28
+
+
+def test_restored_clock_missed_and_extra_edges_are_counted():
+    taps = tap_edges()
+    clock = taps + 3e-9
+    assert measure.clock_edge_errors(taps, np.delete(clock, [10, 20]))[:2] == (2, 0)
+    assert measure.clock_edge_errors(taps, np.sort(np.append(clock, clock[15] + 1e-9)))[:2] == (0, 1)
+    missed, extra, periods = measure.clock_edge_errors(taps, np.empty(0))
+    assert missed == periods and extra == 0 and periods >= 29
+
+
+def test_restored_clock_needs_tap_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.clock_edge_errors(tap_edges(3), tap_edges(3) + 1e-9)
+
+
+def restorer_run(path, stopped=None):
+    """Taps from 0.6 to 1.8 V and clocks 2 ns behind them on a 1.62 V VDDD; stopped names a clock that stops at 1 us."""
+    columns, end = {}, 2e-6
+    for ring, period in (("a", 9e-9), ("b", 11e-9)):
+        taps = np.arange(5e-9, end, period)
+        columns[f"v(t{ring}1)"] = [(t, 0.6 + v) for t, v in square(taps, taps + period / 2, high=1.2)]
+        clock = taps + 2e-9
+        if ring == stopped:
+            clock = clock[clock < 1e-6]
+        columns[f"v(ck{ring}_r)"] = square(clock, clock + period / 2, high=1.62)
+    columns["v(vddd)"] = [(0.0, 1.62), (end, 1.62)]
+    write_table(path, columns, end)
+    return ["restorer", "--file", str(path), "--window", "-240", "0.4u", "0.9u", "--window", "225", "1.4u", "1.9u"]
+
+
+def test_restorer_reads_each_ring_at_each_input(tmp_path, capsys):
+    code, out, err = run_main(restorer_run(tmp_path / "lunro.dat"), capsys)
+    assert code == 0, err
+    assert [line for line in out.splitlines() if line.startswith("edge_errors")] == ["edge_errors = 0"] * 4
+    assert "clock low and high 0.000 V 1.620 V" in out
+
+
+@pytest.mark.parametrize("stopped, errors", [("a", ["0", "0", "54", "0"]), ("b", ["0", "0", "0", "45"])])
+def test_restorer_stopped_clock_misses_its_ring_edges(tmp_path, capsys, stopped, errors):
+    code, out, err = run_main(restorer_run(tmp_path / "lunro.dat", stopped), capsys)
+    assert code == 0, err
+    assert [line.split()[-1] for line in out.splitlines() if line.startswith("edge_errors")] == errors
+
+
+def test_restorer_fails_on_a_stopped_ring_or_missing_column(tmp_path, capsys):
+    arguments = restorer_run(tmp_path / "lunro.dat") + ["--column", "tap_a=v(vddd)"]
+    code, out, err = run_main(arguments, capsys)
+    assert code != 0 and out == "" and "ring has stopped" in err
+    code, out, err = run_main(restorer_run(tmp_path / "lunro.dat") + ["--column", "clock_b=v(ckc_r)"], capsys)
+    assert code != 0 and out == "" and "no column v(ckc_r)" in err
+
+
 # inputs that must fail
 
 def test_missing_file_fails(tmp_path, capsys):
