@@ -22,13 +22,9 @@ SWEEP_LEVELS_MV = tuple(range(-240, 226))
 VDDA_NOMINAL = 1.8
 
 # transistor run
-# A step settles with a time constant of about 0.12 us (the rings' VG), so a fit
-# level waits 0.6 us after its step and a level of the nine 0.35 us.
-LEAD_SECONDS = 1.0e-6
-FIT_SETTLE_SECONDS = 0.6e-6
-FIT_WINDOW_SECONDS = 0.35e-6
-LEVEL_SETTLE_SECONDS = 0.35e-6
-SUPPLY_SETTLE_SECONDS = 0.3e-6
+LEVEL_WINDOW_SECONDS = 0.1e-6
+FIT_WINDOW_SECONDS = 0.2e-6
+SUPPLY_WINDOW_SECONDS = 0.35e-6
 SUPPLY_STEP_VOLTS = 0.05
 SUPPLY_LEVEL_MV = 210
 SUPPLY_RAMP_SECONDS = 50e-9
@@ -36,13 +32,17 @@ STEP_SECONDS = 1e-9
 TAIL_SECONDS = 50e-9
 MAX_STEP = "0.1n"
 
-# Fit levels between the nine in one rising staircase, each step at most 90 mV,
-# and the supply step last
+# A staircase from the wake-up at -240 mV. A step settles with the rings' VG time
+# constant (about 0.13 us), and what is left of it makes a level read as if it
+# were nearer the level before. Each fit level at -x is therefore reached from
+# below and its partner at +x from above, so that the lag cancels in the offset.
+# The nine levels are all reached from below.
 STAIRCASE = (
-    ("fit", -150), ("level", -240), ("level", -180), ("level", -120), ("level", -60),
-    ("fit", -45), ("level", 0), ("fit", 45), ("level", 60), ("level", 120),
-    ("fit", 150), ("level", 180), ("level", 225), ("fit", SUPPLY_LEVEL_MV),
-    ("supply", SUPPLY_LEVEL_MV),
+    ("level", -240, 1.0e-6), ("level", -180, 0.55e-6), ("fit", -150, 0.5e-6),
+    ("level", -120, 0.45e-6), ("level", -60, 0.55e-6), ("fit", -45, 0.45e-6),
+    ("level", 0, 0.5e-6), ("level", 60, 0.55e-6), ("fit", 45, 0.45e-6),
+    ("level", 120, 0.55e-6), ("level", 180, 0.55e-6), ("fit", 150, 0.5e-6),
+    ("level", 225, 0.55e-6), ("fit", SUPPLY_LEVEL_MV, 0.45e-6), ("supply", SUPPLY_LEVEL_MV, 0.3e-6),
 )
 
 
@@ -71,17 +71,15 @@ class Segment:
 
 def schedule():
     segments, time = [], 0.0
-    for index, (name, dv_mv) in enumerate(STAIRCASE):
-        if index == 0:
-            settle, windows, window_seconds = LEAD_SECONDS, 1, FIT_WINDOW_SECONDS
-        elif name == "level":
-            settle, windows, window_seconds = LEVEL_SETTLE_SECONDS, WINDOWS_PER_LEVEL, SAMPLE_SECONDS
-        elif name == "supply":
-            settle, windows, window_seconds = SUPPLY_SETTLE_SECONDS, 1, FIT_WINDOW_SECONDS
+    for name, dv_mv, settle in STAIRCASE:
+        if name == "level":
+            window_seconds = LEVEL_WINDOW_SECONDS
+        elif name == "supply" or dv_mv == SUPPLY_LEVEL_MV:
+            window_seconds = SUPPLY_WINDOW_SECONDS
         else:
-            settle, windows, window_seconds = FIT_SETTLE_SECONDS, 1, FIT_WINDOW_SECONDS
+            window_seconds = FIT_WINDOW_SECONDS
         supply_offset = SUPPLY_STEP_VOLTS if name == "supply" else 0.0
-        segment = Segment(name, dv_mv, supply_offset, time, settle, windows, window_seconds)
+        segment = Segment(name, dv_mv, supply_offset, time, settle, 1, window_seconds)
         segments.append(segment)
         time = segment.stop
     return segments
@@ -205,12 +203,18 @@ def frequencies(segment, edges):
     within a beat. Between two whole-beat crossings any such pull cancels.
     """
     start, stop = segment.window_start, segment.stop
-    times = np.concatenate([edges["a"], edges["b"]])
-    times = np.sort(times[(times >= start) & (times <= stop)])
-    phase_a, phase_b = phase(edges["a"], times), phase(edges["b"], times)
-    difference = phase_a - phase_b
-    level = np.floor(difference)
-    crossing = np.flatnonzero(level[1:] != level[:-1])
+    inside = [edges[key][(edges[key] >= start) & (edges[key] <= stop)] for key in ("a", "b")]
+    crossing = np.empty(0, dtype=int)
+    if min(ring.size for ring in inside) >= 2:
+        # Both phases are interpolated between edges of the window only, so that a
+        # step after the window does not reach into it.
+        first, last = max(ring[0] for ring in inside), min(ring[-1] for ring in inside)
+        times = np.sort(np.concatenate(inside))
+        times = times[(times >= first) & (times <= last)]
+        phase_a, phase_b = phase(edges["a"], times), phase(edges["b"], times)
+        difference = phase_a - phase_b
+        level = np.floor(difference)
+        crossing = np.flatnonzero(level[1:] != level[:-1])
     if crossing.size < 2:
         # Rings that beat less than once in the window are near lock, and the
         # pull no longer averages out, but the plain mean still tells how far.
@@ -231,9 +235,9 @@ def frequencies(segment, edges):
 
 
 def level_codes(segment, edges):
-    """Unquantised code of each window, from interpolated ring edges."""
+    """Unquantised code of each window, from interpolated ring edges, scaled to a 500 ns sample."""
     phase_a, phase_b = segment_phases(segment, edges)
-    return (np.diff(phase_a) - np.diff(phase_b)) / 2
+    return (np.diff(phase_a) - np.diff(phase_b)) / 2 * SAMPLE_SECONDS / segment.window_seconds
 
 
 # fit

@@ -125,6 +125,15 @@ def test_frequencies_under_two_beats_take_the_window_mean():
     assert measured_b == pytest.approx(99.5e6, rel=1e-5)
 
 
+def test_level_code_of_a_short_window_is_that_of_a_whole_sample():
+    # 4 MHz apart: 2 counts of difference in 500 ns, one code, in either order
+    edges = {"a": ring_edges(102e6, 0.0, 1, 1.2e-6), "b": ring_edges(98e6, 0.0, 1, 1.2e-6)}
+    segment = bench.Segment("level", 60, 0.0, 0.0, 0.3e-6, 1, 0.15e-6)
+    assert bench.level_codes(segment, edges) == pytest.approx([1.0], abs=1e-3)
+    swapped = {"a": edges["b"], "b": edges["a"]}
+    assert bench.level_codes(segment, swapped) == pytest.approx([-1.0], abs=1e-3)
+
+
 # linearity
 
 def test_inl_of_a_bow():
