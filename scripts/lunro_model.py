@@ -32,11 +32,11 @@ STEP_SECONDS = 1e-9
 TAIL_SECONDS = 50e-9
 MAX_STEP = "0.1n"
 
-# A staircase from the wake-up at -240 mV. A step settles with the rings' VG time
-# constant (about 0.13 us), and what is left of it makes a level read as if it
-# were nearer the level before. Each fit level at -x is therefore reached from
-# below and its partner at +x from above, so that the lag cancels in the offset.
-# The nine levels are all reached from below.
+# A staircase from the wake-up at -240 mV, each level with its settling time. A
+# step settles with the rings' VG time constant (about 0.1 us), and what is left
+# of it makes a level read as if it were nearer the level before. Each fit level
+# at -x is therefore reached from below and its partner at +x from above, so that
+# the lag cancels in the offset. The nine levels are all reached from below.
 STAIRCASE = (
     ("level", -240, 1.0e-6), ("level", -180, 0.55e-6), ("fit", -150, 0.5e-6),
     ("level", -120, 0.45e-6), ("level", -60, 0.55e-6), ("fit", -45, 0.45e-6),
