@@ -37,7 +37,9 @@ ss_cold for good, which leaves nothing to fit, and signoff counts a fault whose
 row cannot be measured as not caught. The planted fault is the latch at
 0.7 um (tests/faults/restorer_latch.patch): at ss_cold a restored clock stops
 whenever its ring runs at 80 MHz or slower, KADC reads 712 kHz/mV and the
-agreement 6.9 LSB, while tt and ff_hot convert normally.
+agreement 6.9 LSB, while tt and ff_hot convert normally. The fault now fails the
+row restorer_clocks instead, whose bench catches the same stopped clock at a
+tenth of the cost of three model runs (doc/notes/restorer-bench.md).
 
 The same runs measure the restorer's margin. At ss_cold, where the ring's drive
 is lowest, a latch 1.7 times stronger than drawn stops a ring slower than about
