@@ -126,11 +126,15 @@ rerun added back about 30 CPU-minutes of what was saved.
 
 The budget holds with 16 CPU-minutes to spare on a quiet machine, but the
 earlier runs read up to 35 % apart for the same decks when the host was busy,
-so a loaded machine can still go over. In order of size: the 30 offset samples
-(23 CPU-minutes, 2.7 us each, most of it settling before and between three
-30-period windows), the model bench and its fault's rerun (36), the window
-bench and its fault's rerun (28), and the four conversion benches (28). The
-model bench alone is over the plan's 5 CPU-minutes a corner at about 7: its 27
-us are the nine inputs' four samples each (18 us) and the settling that a fit
-level needs after each step (0.6 us, for the 0.12 us time constant of the
-rings' VG), which is listed in signoff/pending.
+so a loaded machine can still go over.
+
+Since that run three benches have become shorter. The model bench runs 10.3 us
+in place of 27 (doc/notes/model-bench-schedule.md), the restorer fault reruns
+the 1.65 us restorer bench in place of the model bench
+(doc/notes/restorer-bench.md), and the offset bench runs 1.8 us in place of
+2.7 (doc/notes/offset-bench-windows.md). In order of size, what is left is the
+window bench and its fault's rerun (28 CPU-minutes in the run above), the four
+conversion benches (28), the 30 offset samples and the model bench. Measured
+beside other simulations, the model bench still took more than the plan's
+5 CPU-minutes a corner at tt and ss_cold (330 and 323 CPU-s), most of it the
+settling after each of its steps, and it stays listed in signoff/pending.
