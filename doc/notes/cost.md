@@ -135,6 +135,6 @@ the 1.65 us restorer bench in place of the model bench
 2.7 (doc/notes/offset-bench-windows.md). In order of size, what is left is the
 window bench and its fault's rerun (28 CPU-minutes in the run above), the four
 conversion benches (28), the 30 offset samples and the model bench. Measured
-beside other simulations, the model bench still took more than the plan's
-5 CPU-minutes a corner at tt and ss_cold (330 and 323 CPU-s), most of it the
-settling after each of its steps, and it stays listed in signoff/pending.
+beside other simulations, the model bench still took 277 to 332 CPU-s a
+corner in two runs at each corner, around the plan's 5 CPU-minutes, most of it
+the settling after each of its steps, and it stays listed in signoff/pending.

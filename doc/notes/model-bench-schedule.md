@@ -22,17 +22,20 @@ below, so each of their codes reads up to 0.03 LSB towards the level before.
 ## Runs
 
 `signoff sim signoff/lunro.toml model --corner CORNER`, 2026-12-21, beside
-other simulations (load average 3 to 6 on the 8 cores). The old bench is the
+other simulations (load average 3 to 8 on the 8 cores). The old bench is the
 tree of commit 5255379, whose figures equal those of the CI run of 484c1f6.
+The new bench ran twice at each corner, with the same figures and the CPU
+shown, so the CPU of one run moves by up to 18 % with what else the machine
+does. The new bench takes 29 to 41 % of the old one's CPU.
 
 | bench | corner | agreement (LSB) | KADC (kHz/mV) | f0 (MHz) | offset (mV) | supply (%/V) | INL (LSB) | CPU |
 |---|---|---|---|---|---|---|---|---|
 | 27 us | tt | 0.058 | 273.83 | 97.989 | +0.703 | 9.07 | 0.006 | 822 s |
 | 27 us | ss_cold | 0.191 | 266.40 | 95.919 | +0.679 | 28.58 | 0.165 | 793 s |
-| 27 us | ff_hot | 0.090 | 275.6 | 105.4 | +0.81 | 3.2 | 0.009 | (CI of 484c1f6) |
-| 10.3 us | tt | 0.046 | 274.54 | 98.001 | +0.715 | 8.55 | 0.022 | 330 s |
-| 10.3 us | ss_cold | 0.186 | 267.07 | 95.928 | +0.620 | 28.55 | 0.180 | 323 s |
-| 10.3 us | ff_hot | 0.096 | 276.61 | 105.35 | +0.803 | 3.62 | 0.034 | 281 s |
+| 27 us | ff_hot | 0.090 | 275.63 | 105.43 | +0.807 | 3.19 | 0.009 | 981 s |
+| 10.3 us | tt | 0.046 | 274.54 | 98.001 | +0.715 | 8.55 | 0.022 | 330, 277 s |
+| 10.3 us | ss_cold | 0.186 | 267.07 | 95.928 | +0.620 | 28.55 | 0.180 | 323, 319 s |
+| 10.3 us | ff_hot | 0.096 | 276.61 | 105.35 | +0.803 | 3.62 | 0.034 | 281, 332 s |
 
 The largest difference at every corner is still the one at -240 mV, where the
 model's cubic extrapolates beyond its last fit level. Against the settled
