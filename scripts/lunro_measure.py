@@ -195,9 +195,13 @@ def high_level(time, values):
     peak = float(np.max(values))
     if peak < MIN_HIGH_VOLTS:
         return None
-    upper = values > peak / 2
-    levels = values[upper]
-    weights = np.gradient(time)[upper]
+    return time_median(time, values, values > peak / 2)
+
+
+def time_median(time, values, chosen):
+    """Median over time of the chosen points of a column."""
+    levels = values[chosen]
+    weights = np.gradient(time)[chosen]
     order = np.argsort(levels, kind="stable")
     cumulative = np.cumsum(weights[order])
     return float(levels[order][np.searchsorted(cumulative, cumulative[-1] / 2)])
@@ -724,11 +728,7 @@ def low_level(time, values, threshold):
     lower = values < threshold
     if not lower.any():
         return None
-    levels = values[lower]
-    weights = np.gradient(time)[lower]
-    order = np.argsort(levels, kind="stable")
-    cumulative = np.cumsum(weights[order])
-    return float(levels[order][np.searchsorted(cumulative, cumulative[-1] / 2)])
+    return time_median(time, values, lower)
 
 
 def restorer(run, windows):
