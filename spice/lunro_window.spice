@@ -18,14 +18,15 @@ xrcb4 cb3 VSSA VSSA sky130_fd_pr__res_high_po w=2.85 l=70
 * diode loads with cross-coupled loads at 5/7 of their width
 * Taking 5/7 of the other branch away multiplies the imbalance by 3.5. The trip moves 2 to 3 mV
 * for each mV of threshold in these pfets, so they are long 1 um fingers in moderate inversion.
-* Against L = 1 this halves the trip's sigma and adds about 2 mV of lag each way at 20 mV/us.
+* L = 2 halved their lag on a 20 mV/us ramp (2.3 to 1.1 mV, tt, scratch deck without the
+* rings) but raised the sigma of the static trips from 4.5 to 7.2 mV (window_dc, 30 samples).
 xmda xa xa VDDA VDDA sky130_fd_pr__pfet_01v8 w=7 l=4 nf=7 ad=1.16 as=1.16 pd=12.64 ps=12.64
 xmdb xb xb VDDA VDDA sky130_fd_pr__pfet_01v8 w=7 l=4 nf=7 ad=1.16 as=1.16 pd=12.64 ps=12.64
 xmxa xa xb VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=4 nf=5 ad=0.87 as=0.87 pd=9.48 ps=9.48
 xmxb xb xa VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=4 nf=5 ad=0.87 as=0.87 pd=9.48 ps=9.48
 
 * decision currents, 9/7 of the far diode's current against 1/3 of the near copy
-* A flag sets at IB/IA = 5/7 + (7/9) (1/3) (24/49) = 0.841, +46 mV at tt and a static ramp.
+* A flag sets at IB/IA = 5/7 + (7/9) (1/3) (24/49) = 0.841, +48 mV static at tt.
 * Every pfet has the same 1 um finger, so no ratio spans two model bins.
 xmoh yh xb VDDA VDDA sky130_fd_pr__pfet_01v8 w=9 l=4 nf=9 ad=1.45 as=1.45 pd=15.8 ps=15.8
 xmol yl xa VDDA VDDA sky130_fd_pr__pfet_01v8 w=9 l=4 nf=9 ad=1.45 as=1.45 pd=15.8 ps=15.8
@@ -37,14 +38,30 @@ xrsh ssh VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=205.67
 xmsl yl VNB ssl VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=2.9 pd=22.4 ps=22.4
 xrsl ssl VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=205.67
 
-* hysteresis, a narrow device switched onto the source of a set flag's sink
-* A copy of its own would need a resistor of about 2 MOhm. On the shared source it adds about
-* 3 % to the sink, a static hysteresis of 1.6 mV at tt (make window-static). The 20 mV/us
-* ramp of the window bench adds about 8 mV of lag each way, so its trips lie 18 mV apart.
+* hysteresis, a device switched onto the source of a set flag's sink
+* It adds about 8 % to the sink and clears the flag 6.2, 7.3 and 8.9 mV below where it set
+* at ss_cold, tt and ff_hot (window_dc). Three 5.67 um fingers in place of two 10 um ones,
+* which gave 7.6 to 10.2 mV, keep the hysteresis inside 5 to 10 mV at every corner.
 xmhhs yh th hh VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmhhc hh VNA ssh VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmhhc hh VNA ssh VSSA sky130_fd_pr__nfet_01v8_lvt w=17 l=2 nf=3 ad=1.97 as=2.47 pd=19.1 ps=23.8
 xmhls yl tl hl VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmhlc hl VNB ssl VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmhlc hl VNB ssl VSSA sky130_fd_pr__nfet_01v8_lvt w=17 l=2 nf=3 ad=1.97 as=2.47 pd=19.1 ps=23.8
+
+* decision node loads, about 1 MOhm from each decision node to a replica of its inverter
+* The decision node alone is about 14 MOhm and 26 fF, which put it 7 mV behind its static
+* value on a 20 mV/us ramp. The resistor cuts that to about 1 mV. At a trip the node sits
+* at the replica's own threshold, so the resistor carries no current there and the trip
+* stays a ratio of the branch currents. Each comparator has its own replica, since the
+* other one's current would move a shared one by tens of mV.
+xrlh yh mh VSSA sky130_fd_pr__res_high_po w=0.35 l=1073
+xrll yl ml VSSA sky130_fd_pr__res_high_po w=0.35 l=1073
+xmrhp mh mh VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmrhn mh mh rsh VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmrlp ml ml VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmrln ml ml rsl VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* the replicas draw about a microamp each, so power-down opens them
+xmrsh rsh EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrsl rsl EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * starve detector, two one-finger copies (1/24) against about 0.17 uA from eight long pfets
 * The node s stays high while the branches carry less than about a fifth of their current.
@@ -65,11 +82,13 @@ xmu8 s VSSA u7 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42
 * settled. Released earlier, yh and yl both fall at wake and the first to recover glitches a flag.
 xmcs VSSA s VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* decision inverters, long so that a slow edge draws little current
-xmthp th yh VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmthn th yh VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmtlp tl yl VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmtln tl yl VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* decision inverters, each the same device as its replica, with an always-on copy of its switch
+xmthp th yh VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmthn th yh tsh VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmtsh tsh VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtlp tl yl VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmtln tl yl tsl VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmtsl tsl VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmokp ok s VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmokn ok s VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmbhp thb th VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
