@@ -1,8 +1,10 @@
 lunro window_static: both comparators on a slow ramp, for their static trips and hysteresis
 .include ../spice/lunro_afe.spice
+.include ../spice/lunro_pair.spice
 .include supplies.spice
 
-* bias, pair and window on their own; the rings only load VNA and VNB
+* bias, pair and window on their own, the slow reference for window_dc's 0.5 mV/us ramps
+* The pair is a child of the drawn core, so its file is included here directly.
 xbias iref en vbp vbpc vbn vdda vssa lunro_bias
 xpair vfb vref vbp vbpc en vna vnb vdda vssa lunro_pair
 xwin vna vnb vbn en win_hi win_lo vdda_win vddd vssa vssd lunro_window
@@ -17,7 +19,7 @@ vrst rst_src 0 0
 ven en_src 0 pwl(0 0 50n 0 50.5n {vddd})
 
 * dV in mV, 0.25 mV/us through +42..+50 mV and back, then -42..-50 mV and back
-* At 2 mV/us the comparator still lags by about 1 mV each way, at 0.25 mV/us by 0.1 mV.
+* Before the decision nodes were loaded, 0.5 mV/us read 0.3 mV more hysteresis than this rate.
 vdv dv_mv 0 pwl(0 42 1u 42 33u 50 65u 42 65.1u -42 65.5u -42 97.5u -50 129.5u -42)
 evfb vfb_src vref_src dv_mv 0 1m
 

@@ -2,7 +2,8 @@
 
 .PHONY: window-static
 
-# bias, pair and window on a 0.25 mV/us ramp; WINDOW_CORNERS=tt,ss_cold,ff_hot for all three
+# bias, pair and window on a 0.25 mV/us ramp, half the rate of window_dc, with the window's
+# supply current; WINDOW_CORNERS=tt,ss_cold,ff_hot for all three
 WINDOW_CORNERS ?= tt
 window-static:
 	signoff sim signoff/lunro.toml window_static --corner $(WINDOW_CORNERS) --schematic

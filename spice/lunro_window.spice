@@ -39,27 +39,27 @@ xmsl yl VNB ssl VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=2.9 pd=
 xrsl ssl VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=205.67
 
 * hysteresis, a device switched onto the source of a set flag's sink
-* It adds about 8 % to the sink and clears the flag 6.2, 7.3 and 8.9 mV below where it set
-* at ss_cold, tt and ff_hot (window_dc). Three 5.67 um fingers in place of two 10 um ones,
-* which gave 7.6 to 10.2 mV, keep the hysteresis inside 5 to 10 mV at every corner.
+* The flag clears 6.2, 7.3 and 8.5 mV below where it set at ss_cold, tt and ff_hot
+* (window_dc). Two 10 um fingers gave 7.6 to 10.2 mV with the earlier decision inverters,
+* so three narrower fingers keep every corner inside 5 to 10 mV.
 xmhhs yh th hh VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmhhc hh VNA ssh VSSA sky130_fd_pr__nfet_01v8_lvt w=17 l=2 nf=3 ad=1.97 as=2.47 pd=19.1 ps=23.8
+xmhhc hh VNA ssh VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=3 ad=2.32 as=2.9 pd=21.9 ps=27.3
 xmhls yl tl hl VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmhlc hl VNB ssl VSSA sky130_fd_pr__nfet_01v8_lvt w=17 l=2 nf=3 ad=1.97 as=2.47 pd=19.1 ps=23.8
+xmhlc hl VNB ssl VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=3 ad=2.32 as=2.9 pd=21.9 ps=27.3
 
 * decision node loads, about 1 MOhm from each decision node to a replica of its inverter
-* The decision node alone is about 14 MOhm and 26 fF, which put it 7 mV behind its static
-* value on a 20 mV/us ramp. The resistor cuts that to about 1 mV. At a trip the node sits
-* at the replica's own threshold, so the resistor carries no current there and the trip
-* stays a ratio of the branch currents. Each comparator has its own replica, since the
-* other one's current would move a shared one by tens of mV.
+* Alone the decision node is about 14 MOhm and 26 fF, the largest single lag on a ramp. The
+* resistors cut the lag of the trips on a 20 mV/us ramp by 2.3 mV rising and 3.2 mV falling
+* (tt, scratch deck without the rings). At a trip the node sits at the replica's threshold, so
+* the resistor carries no current there and the trip stays a ratio of the branch currents.
+* Each comparator has its own replica, since the other one's current would move a shared one.
 xrlh yh mh VSSA sky130_fd_pr__res_high_po w=0.35 l=1073
 xrll yl ml VSSA sky130_fd_pr__res_high_po w=0.35 l=1073
-xmrhp mh mh VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmrhn mh mh rsh VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmrlp ml ml VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmrln ml ml rsl VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* the replicas draw about a microamp each, so power-down opens them
+xmrhp mh mh VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmrhn mh mh rsh VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmrlp ml ml VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmrln ml ml rsl VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* the replicas conduct whenever EN is high, so power-down opens them
 xmrsh rsh EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrsl rsl EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -83,11 +83,14 @@ xmu8 s VSSA u7 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42
 xmcs VSSA s VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * decision inverters, each the same device as its replica, with an always-on copy of its switch
-xmthp th yh VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmthn th yh tsh VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* With the switch itself, th and tl floated near 0.6 V in power-down. The kit's standard
+* devices left the replica in subthreshold at ss_cold (1.62 V, -40 C), where it held nothing
+* and the lag stayed at 9 mV; lvt devices bring it to 6.5 to 6.9 mV there.
+xmthp th yh VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmthn th yh tsh VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtsh tsh VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtlp tl yl VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmtln tl yl tsl VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmtlp tl yl VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmtln tl yl tsl VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtsl tsl VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmokp ok s VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmokn ok s VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
