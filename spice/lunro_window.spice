@@ -83,9 +83,10 @@ xmu8 s VSSA u7 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42
 xmcs VSSA s VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * decision inverters, each the same device as its replica, with an always-on copy of its switch
-* With the switch itself, th and tl floated near 0.6 V in power-down. The kit's standard
-* devices left the replica in subthreshold at ss_cold (1.62 V, -40 C), where it held nothing
-* and the lag stayed at 9 mV; lvt devices bring it to 6.5 to 6.9 mV there.
+* With the switch itself, th and tl floated near 0.6 V in power-down. Standard devices left
+* the replica in subthreshold at ss_cold (1.62 V, -40 C), where it held nothing and the lag
+* stayed near 9 mV (scratch deck). With lvt devices the mean of the rising and falling lag
+* is 6.3, 6.6 and 6.4 mV at tt, ss_cold and ff_hot (window against window_dc).
 xmthp th yh VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmthn th yh tsh VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmtsh tsh VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

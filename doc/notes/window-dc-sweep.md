@@ -25,8 +25,9 @@ again, so the cause was not found.
 The window_dc bench ramps dV at 0.5 mV/us through the same bands (+28 up to
 +64 and down to +26 mV, then the same below zero) with a 100 ns step, on the
 bias, the schematic pair and the window. A transient carries the state from
-one point to the next. It costs 7 to 10 CPU-s a corner, against about 34 CPU-s
-for the failed sweep at 0.2 mV steps. On the window before this change the
+one point to the next. It costs 4.6 to 8.0 CPU-s a corner and 176 CPU-s for
+the 30 mismatch samples at tt, against about 34 CPU-s a corner for the failed
+sweep at 0.2 mV steps (scratch deck, tt). On the window before this change the
 ramp read a hysteresis of 1.92 mV at 0.5 mV/us and 1.64 mV at 0.25 mV/us
 (tt, scratch deck of the same circuit), so each trip carries about 0.15 mV of
 lag at the bench's rate.

@@ -36,3 +36,22 @@ only 12 to 15 mV, which leaves it at or just inside the row.
 The longer ramps also read the crossed corner ff_hot_lv_rhigh, where the first
 run saw no trip at all: its rising trips lie at 71.3 and -71.9 mV
 (doc/notes/crossed-corners.md).
+
+## Moved to window_dc
+
+With the static hysteresis widened, the fault above is caught more cheaply by
+the window_dc bench than by the 20 mV/us ramps, and it now targets the row
+window_centre_high. It is a smaller slip too: the decision pfet has eight
+fingers in place of nine, which sets WIN_HI at IB/IA = 0.857 in place of 0.841.
+In a patched copy (`signoff sim signoff/lunro.toml window_dc --corner
+tt,ss_cold,ff_hot --schematic --samples 0`):
+
+| corner | WIN_HI rise | WIN_HI fall | centre | unpatched centre | CPU |
+|---|---|---|---|---|---|
+| tt | 42.84 mV | 34.82 mV | 38.83 mV | 44.49 mV | 7.6 s |
+| ss_cold | 41.44 mV | 34.51 mV | 37.97 mV | 43.64 mV | 5.4 s |
+| ff_hot | 43.45 mV | 34.16 mV | 38.81 mV | 44.42 mV | 8.2 s |
+
+The centre leaves 42 to 48 mV at every corner. The lower comparator does not
+move (centre -44.50, -43.66 and -44.43 mV). The three reruns cost about 21
+CPU-s, against about 1,360 CPU-s for the three window runs of the old fault.
