@@ -35,3 +35,9 @@ lag at the bench's rate.
 The window_static bench no longer ran at all: the pair became a child of the
 drawn core, and the bench, which instantiates the pair on its own, did not
 include its file. It now includes `spice/lunro_pair.spice`, as window_dc does.
+
+On the final window at ss_cold, window_static (0.25 mV/us, 1 ns step, 253
+CPU-s) read the upper trips at 46.73 and 40.47 mV, and window_dc (0.5 mV/us,
+100 ns step) at 46.76 and 40.52 mV. The static bands of window_static moved
+to +44 up to +51 and down to +38 mV, since the falling trips now lie near
+40.5 mV, below its old band.
