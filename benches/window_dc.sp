@@ -3,9 +3,10 @@ lunro window_dc: static trips and hysteresis of both comparators on slow ramps
 .include ../spice/lunro_pair.spice
 .include supplies.spice
 
-* Bias, pair and window only. A .dc sweep of this circuit does not follow its branch: most
-* points need gmin stepping, which lands on either state inside the hysteresis, and the
-* fixture's rings did not converge in DC at all. A slow transient carries the state instead.
+* Bias, pair and window only. A .dc sweep of this circuit does not follow its branch. Most
+* points need gmin stepping, which lands on either state inside the hysteresis, and a sweep
+* of the fixture with its rings had not finished at tt after 10 minutes. A slow transient
+* carries the state from point to point instead (doc/notes/window-dc-sweep.md).
 xbias iref en vbp vbpc vbn vdda vssa lunro_bias
 xpair vfb vref vbp vbpc en vna vnb vdda vssa lunro_pair
 xwin vna vnb vbn en win_hi win_lo vdda vddd vssa vssd lunro_window
