@@ -15,8 +15,8 @@ CODE_MIN = -16
 CODE_MAX = 15
 CODE_BITS = 5
 CODES_PER_LEVEL = 4
-FINAL_CODES = 8
-SETTLE_SECONDS = 2e-6
+FINAL_CODES = 4
+SETTLE_SECONDS = 1.5e-6
 MIN_POWERDOWN_SECONDS = 2e-6
 
 # Each ring within a quarter LSB of its final count: one LSB is two counts of
@@ -498,11 +498,13 @@ def enable_phases(run, min_powerdown, expected=None):
     return phases
 
 
-def final_code(output_times, codes, enable_time):
-    """Rounded mean of the last codes of a wake-up that runs to the end."""
+def final_code(output_times, codes, enable_time, until=None):
+    """Rounded mean of the last codes of a wake-up, put out before until."""
     output_times = np.asarray(output_times, dtype=float)
     codes = np.asarray(codes, dtype=int)
     settled = output_times >= enable_time + SETTLE_SECONDS
+    if until is not None:
+        settled &= output_times <= until
     if settled.sum() < FINAL_CODES:
         raise MeasureError(
             f"{settled.sum()} codes put out from {SETTLE_SECONDS * 1e6:g} us after EN, "
@@ -539,12 +541,12 @@ def wake_figures(output_times, codes, valid, enable_time, final, until=None):
     }
 
 
-def final_count(edges, start, period):
-    """Mean ring count per period from start to the last edge of the run."""
+def final_count(edges, start, stop, period):
+    """Mean ring count per period from start to stop."""
     edges = np.asarray(edges, dtype=float)
-    inside = edges[edges >= start]
+    inside = edges[(edges >= start) & (edges <= stop)]
     if inside.size < 2 or inside[-1] - inside[0] < period:
-        raise MeasureError(f"{inside.size} ring edges from {start:.6g} s to the end, too few for the final count")
+        raise MeasureError(f"{inside.size} ring edges from {start:.6g} s to {stop:.6g} s, too few for the final count")
     return (inside.size - 1) * period / (inside[-1] - inside[0])
 
 
@@ -622,34 +624,22 @@ def wake(run, delay, min_powerdown, expected_phases=None):
         if unclean.size:
             raise MeasureError(f"{run.path}: {label} is not at a clean logic level at {output_times[unclean[0]] + delay:.6g} s")
 
-    # final code and counts, from the end of the last wake-up
-    last_enable, last_until = phases[-1]
-    if last_until is not None:
-        raise MeasureError(f"{run.path}: {run.names['en']} falls at {last_until:.6g} s, so no wake-up runs to the end for the final code")
+    # Each wake-up is judged against the code and counts at its own end, since
+    # the input may differ between them.
     rings = {"A": run.ring("cka"), "B": run.ring("ckb")}
-    try:
-        final = final_code(output_times, codes["code"], last_enable)
-    except MeasureError as error:
-        raise MeasureError(f"{run.path}: {error}") from None
-    finals = {}
-    for ring, edges in rings.items():
-        try:
-            finals[ring] = final_count(edges, last_enable + SETTLE_SECONDS, period)
-        except MeasureError as error:
-            raise MeasureError(f"{run.path}: ring {ring}: {error}") from None
-
-    lines = [f"# final code {final}, final count per sample A {finals['A']:.3f} B {finals['B']:.3f}"]
-    wake_times, settle_times, valid_times, bad_codes = [], [], [], 0
+    lines, wake_times, settle_times, valid_times, bad_codes = [], [], [], [], 0
     for number, (enable, until) in enumerate(phases, start=1):
         stop = until if until is not None else run.time[-1]
         where = f"{run.path}: wake-up {number} at {enable:.6g} s"
         try:
+            final = final_code(output_times, codes["code"], enable, until)
             figures = wake_figures(output_times, codes["code"], codes["valid"], enable, final, until)
         except MeasureError as error:
             raise MeasureError(f"{where}: {error}") from None
-        settled = {}
+        finals, settled = {}, {}
         for ring, edges in rings.items():
             try:
+                finals[ring] = final_count(edges, enable + SETTLE_SECONDS, stop, period)
                 settled[ring], _ = settle_time(edges, enable, stop, period, finals[ring])
             except MeasureError as error:
                 raise MeasureError(f"{where}, ring {ring}: {error}") from None
@@ -662,6 +652,7 @@ def wake(run, delay, min_powerdown, expected_phases=None):
 
         lines.append(f"# wake-up {number}: EN at {enable * 1e6:.4f} us, {clock_phase_text(enable, rises)}, "
                      f"judged to {stop * 1e6:.4f} us")
+        lines.append(f"# wake-up {number} final code {final}, final count per sample A {finals['A']:.3f} B {finals['B']:.3f}")
         lines.append(f"# wake-up {number} codes " + " ".join(str(code) for code in figures["codes"]))
         lines.append(f"# wake-up {number} valid " + " ".join(str(int(flag)) for flag in figures["valid"]))
         for ring, edges in rings.items():
@@ -669,14 +660,13 @@ def wake(run, delay, min_powerdown, expected_phases=None):
             lines.append(f"# wake-up {number} ring {ring} counts per sample " + " ".join(f"{count:.2f}" for count in counts))
             lines.append(f"# wake-up {number} ring {ring} settles {settled[ring] * 1e6:.4f} us after EN")
         lines.append(f"wake{number}_us = {figures['wake_us']:.4f}")
-        lines.append(f"settle{number}_us = {settle * 1e6:.4f}")
         lines.append(f"valid_wake{number}_us = {figures['valid_wake_us']:.4f}")
+        lines.append(f"settle_us = {settle * 1e6:.4f}")
 
     # A code after EN at any other phase to CLK waits at most for the next CLK
     # rise, one sample and half a period to the output edge.
     bound = max(settle_times) + WAKE_MARGIN_PERIODS * period * 1e6
     lines.append(f"# worst settling plus {WAKE_MARGIN_PERIODS * period * 1e6:g} us: {bound:.4f} us")
-    lines.append(f"settle_us = {max(settle_times):.4f}")
     lines.append(f"wake_us = {max(max(wake_times), bound):.4f}")
     lines.append(f"valid_wake_us = {max(valid_times):.4f}")
     lines.append(f"valid_bad_codes = {bad_codes}")

@@ -100,6 +100,11 @@ def figures(text):
     return values
 
 
+def printed(text, name):
+    """Every value printed under one figure name, in order."""
+    return [float(line.split()[2]) for line in text.splitlines() if line.startswith(f"{name} = ")]
+
+
 def comment(text, prefix):
     for line in text.splitlines():
         if line.startswith(prefix):
@@ -433,7 +438,7 @@ def test_wake_times_and_bad_valid_codes(tmp_path, capsys):
     assert values["wake1_us"] == pytest.approx(3.74, abs=1e-4)
     assert values["valid_wake_us"] == pytest.approx(1.24, abs=1e-4)
     assert values["valid_bad_codes"] == 2
-    assert comment(out, "# final code")[0] == "-8,"
+    assert comment(out, "# wake-up 1 final code")[0] == "-8,"
 
 
 def test_wake_figures_direct():
@@ -446,30 +451,46 @@ def test_wake_figures_direct():
     assert figures["valid_bad_codes"] == 1
 
 
-def test_wake_final_is_the_last_eight_codes():
-    assert measure.final_code(np.arange(40) * 1e-6, [0] * 32 + [2] * 8, 0.5e-6) == 2
-    assert measure.final_code(np.arange(40) * 1e-6, [0] * 32 + [2] * 8, 29.5e-6) == 2
-    with pytest.raises(measure.MeasureError, match="7 codes"):
-        measure.final_code(np.arange(40) * 1e-6, [2] * 40, 30.5e-6)
+def test_wake_final_is_the_last_four_codes():
+    times = np.arange(40) * 1e-6
+    assert measure.final_code(times, [0] * 36 + [2] * 4, 0.5e-6) == 2
+    assert measure.final_code(times, [0] * 36 + [2] * 4, 34.5e-6) == 2
+    assert measure.final_code(times, [0] * 36 + [-2, -3, -3, -2], 0.5e-6) == -3
+    with pytest.raises(measure.MeasureError, match="3 codes"):
+        measure.final_code(times, [2] * 40, 35.2e-6)
 
 
-def test_wake_until_judges_the_first_wake_up_against_the_final_of_the_run():
-    # first wake-up, power-down codes after until, second wake-up that settles
-    first = [0, 4, 2, 3, 2, 2]
-    down = [0, 0, 0]
-    second = [0, 1, 2] + [2] * 20
+def test_wake_final_stops_at_until():
+    times = np.arange(40) * 1e-6
+    codes = [5] * 10 + [-6] * 30
+    assert measure.final_code(times, codes, 0.5e-6, until=9.5e-6) == 5
+    assert measure.final_code(times, codes, 0.5e-6) == -6
+    with pytest.raises(measure.MeasureError, match="3 codes"):
+        measure.final_code(times, codes, 0.5e-6, until=4.5e-6)
+
+
+def test_wake_until_judges_the_first_wake_up_against_its_own_final():
+    # first wake-up, power-down codes after until, second wake-up at another input
+    first = [0, 4, 2, 3, 2, 2, 2, 2]
+    down = [0, 0, 0, 0]
+    second = [0, -9, -6] + [-7] * 20
     codes = first + down + second
-    valid = [0, 0, 1, 1, 1, 1] + [0] * 3 + [0, 1, 1] + [1] * 20
+    valid = [0, 0, 1, 1, 1, 1, 1, 1] + [0] * 4 + [0, 1, 1] + [1] * 20
     times = (np.arange(len(codes)) + 1) * 0.5e-6
-    final = measure.final_code(times, codes, 4.6e-6)
-    figures = measure.wake_figures(times, codes, valid, 0.26e-6, final, until=3.1e-6)
+    final = measure.final_code(times, codes, 0.26e-6, until=4.1e-6)
+    figures = measure.wake_figures(times, codes, valid, 0.26e-6, final, until=4.1e-6)
     assert final == 2
     assert figures["wake_us"] == pytest.approx(1.5 - 0.26)
     assert figures["valid_bad_codes"] == 0
     assert list(figures["codes"]) == first
-    # the same run judged to the end counts the power-down codes as far off
-    whole = measure.wake_figures(times, codes, valid, 0.26e-6, final)
-    assert whole["wake_us"] == pytest.approx(5.5 - 0.26)
+    second_final = measure.final_code(times, codes, 6.2e-6)
+    figures = measure.wake_figures(times, codes, valid, 6.2e-6, second_final)
+    assert second_final == -7
+    assert figures["wake_us"] == pytest.approx(7.5 - 6.2)
+    assert figures["valid_bad_codes"] == 1
+    # the first wake-up judged to the end meets the second one's codes
+    with pytest.raises(measure.MeasureError, match="last code -7"):
+        measure.wake_figures(times, codes, valid, 0.26e-6, final)
 
 
 def test_wake_until_before_any_code_fails():
@@ -479,9 +500,9 @@ def test_wake_until_before_any_code_fails():
 
 
 def test_wake_fails_without_settled_codes(tmp_path, capsys):
-    path = wake_run(tmp_path / "lunro.dat", WAKE_CODES, WAKE_VALID, end_sample=10)
+    path = wake_run(tmp_path / "lunro.dat", WAKE_CODES, WAKE_VALID, end_sample=4)
     code, _, err = run_main(["wake", "--file", str(path)], capsys)
-    assert code != 0 and "7 codes" in err
+    assert code != 0 and "2 codes put out" in err
     with pytest.raises(measure.MeasureError, match="not within 1 LSB"):
         measure.wake_figures(np.arange(20) * 1e-6, [0] * 10 + [3, -3] * 5, [1] * 20, 0.0, 0)
 
@@ -498,7 +519,9 @@ def step_ring(fast_until, fast_period, final_period, end):
 def test_settle_time_of_a_frequency_step():
     # 100 MHz to 80 MHz at 400 ns: a window from t counts 40 + 20 MHz * (400 ns - t)
     edges = step_ring(400e-9, 10e-9, 12.5e-9, 3e-6)
-    assert measure.final_count(edges, 1e-6, PERIOD) == pytest.approx(40.0)
+    assert measure.final_count(edges, 1e-6, 3e-6, PERIOD) == pytest.approx(40.0)
+    early = step_ring(800e-9, 10e-9, 12.5e-9, 3e-6)
+    assert measure.final_count(early, 0.0, 0.8e-6, PERIOD) == pytest.approx(50.0)
     settle, counts = measure.settle_time(edges, -1e-9, 3e-6, PERIOD, 40.0)
     assert settle == pytest.approx(376e-9, abs=1e-12)
     assert counts[0] == pytest.approx(48.0)
@@ -526,12 +549,14 @@ def test_settle_time_fails_unsettled_or_short():
     with pytest.raises(measure.MeasureError, match="a sliding count needs"):
         measure.settle_time(edges[:30], 0.0, 2.4e-6, PERIOD, 40.0)
     with pytest.raises(measure.MeasureError, match="final count"):
-        measure.final_count(edges, 2.3e-6, PERIOD)
+        measure.final_count(edges, 2.3e-6, 2.4e-6, PERIOD)
+    with pytest.raises(measure.MeasureError, match="final count"):
+        measure.final_count(edges, 0.5e-6, 0.9e-6, PERIOD)
 
 
-TWO_PHASES = ((0.51e-6, 3.0e-6), (5.49e-6, None))
-TWO_CODES = [-8, -8, -7, -8] + [0] * 5 + [0, -4, -9, -8] + [-8] * 18
-TWO_VALID = [0, 1, 1, 1] + [0] * 5 + [0, 0, 1, 1] + [1] * 18
+TWO_PHASES = ((0.51e-6, 4.0e-6), (6.49e-6, None))
+TWO_CODES = [-8, -8, -7, -8, -8, -8] + [0] * 5 + [0, -4, -9, -8] + [-8] * 18
+TWO_VALID = [0, 1, 1, 1, 1, 1] + [0] * 5 + [0, 0, 1, 1] + [1] * 18
 
 
 def two_phase_run(path, codes=TWO_CODES, rings=None, **options):
@@ -549,16 +574,14 @@ def test_wake_settling_from_exponential_rings(tmp_path, capsys):
     settle1 = max(expected_settle(*first["A"]), expected_settle(*first["B"]))
     settle2 = max(expected_settle(*second["A"]), expected_settle(*second["B"]))
     assert settle1 == pytest.approx(0.312e-6, abs=1e-9)
-    assert values["settle1_us"] == pytest.approx(settle1 * 1e6, abs=2e-3)
-    assert values["settle2_us"] == pytest.approx(settle2 * 1e6, abs=2e-3)
-    assert values["settle_us"] == pytest.approx(settle1 * 1e6, abs=2e-3)
+    assert printed(out, "settle_us") == pytest.approx([settle1 * 1e6, settle2 * 1e6], abs=2e-3)
     assert float(comment(out, "# wake-up 1 ring A settles")[0]) == pytest.approx(expected_settle(*first["A"]) * 1e6, abs=2e-3)
 
     assert values["wake1_us"] == pytest.approx(0.74, abs=1e-4)
     assert values["wake2_us"] == pytest.approx(1.26, abs=1e-4)
     assert values["wake_us"] == pytest.approx(settle1 * 1e6 + 1.25, abs=2e-3)
     assert values["valid_bad_codes"] == 0
-    final = comment(out, "# final code")
+    final = comment(out, "# wake-up 1 final code")
     assert final[0] == "-8," and final[5] == "A" and final[7] == "B"
     assert float(final[6]) == pytest.approx(FINAL_A, abs=1e-3)
     assert float(final[8]) == pytest.approx(FINAL_B, abs=1e-3)
@@ -573,11 +596,11 @@ def test_wake_settling_worst_ring_in_either_order(tmp_path, capsys):
     assert code == 0, err
 
     slow = expected_settle(*rings["A"]) * 1e6
-    assert figures(straight)["settle_us"] == pytest.approx(slow, abs=2e-3)
-    assert figures(swapped)["settle_us"] == pytest.approx(slow, abs=2e-3)
+    assert printed(straight, "settle_us") == pytest.approx([slow, slow], abs=2e-3)
+    assert printed(swapped, "settle_us") == pytest.approx([slow, slow], abs=2e-3)
     assert float(comment(straight, "# wake-up 1 ring A settles")[0]) == pytest.approx(slow, abs=2e-3)
     assert float(comment(swapped, "# wake-up 1 ring B settles")[0]) == pytest.approx(slow, abs=2e-3)
-    assert float(comment(swapped, "# final code")[6]) == pytest.approx(FINAL_B, abs=1e-3)
+    assert float(comment(swapped, "# wake-up 1 final code")[6]) == pytest.approx(FINAL_B, abs=1e-3)
 
 
 def test_wake_settling_worst_phase_in_either_order(tmp_path, capsys):
@@ -587,33 +610,34 @@ def test_wake_settling_worst_phase_in_either_order(tmp_path, capsys):
     for name, order in (("a.dat", [slow, quick]), ("b.dat", [quick, slow])):
         code, out, err = run_main(["wake", "--file", str(two_phase_run(tmp_path / name, rings=order))], capsys)
         assert code == 0, err
-        results.append(figures(out))
+        results.append((figures(out), printed(out, "settle_us")))
     expected = expected_settle(*slow["A"]) * 1e6
-    assert results[0]["settle1_us"] == pytest.approx(expected, abs=2e-3)
-    assert results[1]["settle2_us"] == pytest.approx(expected, abs=2e-3)
-    assert results[0]["settle_us"] == results[1]["settle_us"] == pytest.approx(expected, abs=2e-3)
+    quick_settle = expected_settle(*quick["A"]) * 1e6
+    assert results[0][1] == pytest.approx([expected, quick_settle], abs=2e-3)
+    assert results[1][1] == pytest.approx([quick_settle, expected], abs=2e-3)
+    results = [values for values, _ in results]
     assert results[0]["wake_us"] == pytest.approx(expected + 1.25, abs=2e-3)
 
 
 def test_wake_is_the_worst_of_phases_and_settling(tmp_path, capsys):
-    late_first = [-3, -5, -2, -8] + TWO_CODES[4:]
-    late_second = TWO_CODES[:9] + [0, -4, -2, -5, -8] + [-8] * 17
+    late_first = [-3, -2, -5, -8] + TWO_CODES[4:]
+    late_second = TWO_CODES[:11] + [0, -4, -2, -5, -8] + [-8] * 17
     cases = {"first": (late_first, 2.24), "second": (late_second, 2.26), "neither": (TWO_CODES, None)}
     for name, (codes, expected) in cases.items():
         code, out, err = run_main(["wake", "--file", str(two_phase_run(tmp_path / f"{name}.dat", codes=codes))], capsys)
         assert code == 0, err
         values = figures(out)
         if expected is None:
-            expected = values["settle_us"] + 1.25
+            expected = max(printed(out, "settle_us")) + 1.25
             assert values["wake_us"] > max(values["wake1_us"], values["wake2_us"])
         assert values["wake_us"] == pytest.approx(expected, abs=1e-4), name
 
 
 def test_wake_counts_bad_valid_codes_in_both_phases(tmp_path, capsys):
     valid = list(TWO_VALID)
-    codes = [-3, -8, -7, -8] + TWO_CODES[4:]
+    codes = [-3] + TWO_CODES[1:]
     valid[0] = 1
-    valid[10] = 1
+    valid[12] = 1
     path = wake_run(tmp_path / "lunro.dat", codes, valid, phases=TWO_PHASES)
     code, out, err = run_main(["wake", "--file", str(path)], capsys)
     assert code == 0, err
@@ -626,7 +650,7 @@ def test_wake_fails_on_missing_or_broken_ring_and_enable(tmp_path, capsys):
         "no_en": ({"drop": ["v(en)"]}, "no column v(en)"),
         "no_ckb": ({"drop": ["v(ckb)"]}, "no column v(ckb)"),
         "stopped_first": ({"stop_ring": ("B", 0)}, "wake-up 1 at 5.1e-07 s, ring B: 0 ring edges"),
-        "stopped_last": ({"stop_ring": ("A", 1)}, "ring A: 0 ring edges from 7.49e-06 s to the end"),
+        "stopped_last": ({"stop_ring": ("A", 1)}, "wake-up 2 at 6.49e-06 s, ring A: 0 ring edges from 7.99e-06 s"),
         "unsettled": ({"rings": {"A": (40.0, 800e-9), "B": (2.0, 50e-9)}}, "still more than 0.5"),
     }
     for name, (options, message) in cases.items():
@@ -647,8 +671,8 @@ def test_wake_fails_on_nan_in_a_ring(tmp_path, capsys):
     assert code != 0 and out == "" and "v(cka) holds nan" in err
 
 
-def test_wake_needs_settled_power_down_and_a_last_phase(tmp_path, capsys):
-    short = ((0.51e-6, 3.0e-6), (4.49e-6, None))
+def test_wake_needs_settled_power_down_and_long_phases(tmp_path, capsys):
+    short = ((0.51e-6, 4.0e-6), (5.49e-6, None))
     path = wake_run(tmp_path / "short.dat", TWO_CODES, TWO_VALID, phases=short)
     code, _, err = run_main(["wake", "--file", str(path)], capsys)
     assert code != 0 and "1.49 us of power-down" in err
@@ -659,9 +683,9 @@ def test_wake_needs_settled_power_down_and_a_last_phase(tmp_path, capsys):
     code, _, err = run_main(["wake", "--file", str(path)], capsys)
     assert code != 0 and "high at the start" in err
 
-    path = wake_run(tmp_path / "off.dat", TWO_CODES, TWO_VALID, phases=((0.51e-6, 3.0e-6), (5.49e-6, 15.0e-6)))
+    path = wake_run(tmp_path / "brief.dat", TWO_CODES, TWO_VALID, phases=((0.51e-6, 3.0e-6), (6.49e-6, None)))
     code, _, err = run_main(["wake", "--file", str(path)], capsys)
-    assert code != 0 and "runs to the end" in err
+    assert code != 0 and "wake-up 1 at 5.1e-07 s: 2 codes put out" in err
 
     path = two_phase_run(tmp_path / "two.dat")
     code, _, err = run_main(["wake", "--file", str(path), "--phases", "3"], capsys)
