@@ -398,7 +398,7 @@ def expected_settle(excess, tau):
 
 
 def wake_run(path, codes, valid, phases=((1.01e-6, None),), rings=None, end_sample=None,
-             swap=False, drop=(), stop_ring=None):
+             swap=False, drop=(), stop_ring=None, finals=None):
     """A run with EN high over each (enable, disable) phase and both rings running while it is.
 
     rings gives (excess, tau) for rings A and B, one dict a phase or one for all.
@@ -408,11 +408,12 @@ def wake_run(path, codes, valid, phases=((1.01e-6, None),), rings=None, end_samp
     end = rises[-1] if end_sample is None else rises[end_sample + 1] + PERIOD / 2 + 60e-9
     rings = rings if rings is not None else QUICK
     per_phase = rings if isinstance(rings, (list, tuple)) else [rings] * len(phases)
+    finals = finals or [(FINAL_A, FINAL_B)] * len(phases)
 
     edges = {"A": [], "B": []}
-    for number, ((enable, disable), shape) in enumerate(zip(phases, per_phase)):
+    for number, ((enable, disable), shape, (final_a, final_b)) in enumerate(zip(phases, per_phase, finals)):
         stop = disable if disable is not None else end
-        for side, final in (("A", FINAL_A), ("B", FINAL_B)):
+        for side, final in (("A", final_a), ("B", final_b)):
             if stop_ring == (side, number):
                 continue
             edges[side].append(ring_wake_edges(enable, stop, final, *shape[side]))
@@ -586,6 +587,26 @@ def test_wake_settling_from_exponential_rings(tmp_path, capsys):
     assert float(final[6]) == pytest.approx(FINAL_A, abs=1e-3)
     assert float(final[8]) == pytest.approx(FINAL_B, abs=1e-3)
     assert "10.0 ns after a CLK rise" in out and "10.0 ns before a CLK rise" in out
+
+
+def test_wake_phases_at_opposite_ends_have_their_own_finals(tmp_path, capsys):
+    # the first wake-up at one end of the range, the second at the other
+    codes = [-8, -8, -7, -8, -8, -8] + [0] * 5 + [0, 4, 9, 8] + [8] * 18
+    rings = [{"A": (8.0, 100e-9), "B": (-4.0, 150e-9)}, {"A": (-3.0, 60e-9), "B": (6.0, 120e-9)}]
+    finals = [(FINAL_A, FINAL_B), (FINAL_B, FINAL_A)]
+    path = wake_run(tmp_path / "lunro.dat", codes, TWO_VALID, phases=TWO_PHASES, rings=rings, finals=finals)
+    code, out, err = run_main(["wake", "--file", str(path), "--phases", "2"], capsys)
+    assert code == 0, err
+
+    first, second = comment(out, "# wake-up 1 final code"), comment(out, "# wake-up 2 final code")
+    assert first[0] == "-8," and second[0] == "8,"
+    assert float(first[6]) == pytest.approx(FINAL_A, abs=1e-3) and float(first[8]) == pytest.approx(FINAL_B, abs=1e-3)
+    assert float(second[6]) == pytest.approx(FINAL_B, abs=1e-3) and float(second[8]) == pytest.approx(FINAL_A, abs=1e-3)
+    expected = [max(expected_settle(*phase["A"]), expected_settle(*phase["B"])) * 1e6 for phase in rings]
+    assert printed(out, "settle_us") == pytest.approx(expected, abs=2e-3)
+    values = figures(out)
+    assert values["wake2_us"] == pytest.approx(1.26, abs=1e-4)
+    assert values["valid_bad_codes"] == 0
 
 
 def test_wake_settling_worst_ring_in_either_order(tmp_path, capsys):
