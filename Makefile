@@ -3,6 +3,8 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+empty :=
+space := $(empty) $(empty)
 
 include mk/logic.mk
 include mk/layout.mk
@@ -31,12 +33,19 @@ signoff: logic layout
 		signoff run $$config || exit 1; \
 	done
 
+HEADROOM_PAIR := dv_mv vsd_pair_a vsd_pair_b vsd_tail_b casc_margin_a casc_margin_b vna vnb
+HEADROOM_SINK := dv_mv vg_a vg_b vds_sink_a vds_sink_b
+
 headroom:
-	signoff sim signoff/lunro.toml headroom --corner ss_cold,ff_hot --schematic
+	signoff sim signoff/lunro.toml headroom --corner ss_cold,ff_hot --schematic -j 2
 	@for corner in ss_cold ff_hot; do \
-		echo "$$corner: dv_mv vsd_pair_a vsd_pair_b vsd_tail_b casc_margin_a casc_margin_b vna vnb"; \
-		grep -E '^(dv_mv|vsd_pair_a|vsd_pair_b|vsd_tail_b|casc_margin_a|casc_margin_b|vna|vnb) ' \
-			build/signoff/lunro.sim.headroom/spec/headroom/$$corner/run.log | awk '{printf "%s ", $$3} NR % 8 == 0 {print ""}'; \
+		log=build/signoff/lunro.sim.headroom/spec/headroom/$$corner/run.log; \
+		echo "$$corner, DC: $(HEADROOM_PAIR)"; \
+		grep -E '^($(subst $(space),|,$(HEADROOM_PAIR))) ' $$log | head -n $$((9 * $(words $(HEADROOM_PAIR)))) | \
+			awk '{printf "%s ", $$3} NR % $(words $(HEADROOM_PAIR)) == 0 {print ""}'; \
+		echo "$$corner, running rings: $(HEADROOM_SINK)"; \
+		grep -v from= $$log | grep -E '^($(subst $(space),|,$(HEADROOM_SINK))) ' | tail -n $$((9 * $(words $(HEADROOM_SINK)))) | \
+			awk '{printf "%s ", $$3} NR % $(words $(HEADROOM_SINK)) == 0 {print ""}'; \
 	done
 
 clean:
