@@ -191,13 +191,13 @@ proc res {model w l cx cy nets} {
 set cap_gap 2.0
 proc caps_extent {} {
     global cap_gap
-    lassign [device_cell sky130_fd_pr__cap_mim_m3_1 w 30 l 30] name hx hy
+    lassign [device_cell sky130_fd_pr__cap_mim_m3_1 w 28 l 28] name hx hy
     return [list [expr {2 * $hx + $cap_gap / 2.0}] [expr {2 * $hy + $cap_gap / 2.0}] [expr {2 * $hy + $cap_gap / 2.0 + 2.0}]]
 }
 
 proc caps {cx cy nets} {
     global cap_gap
-    lassign [device_cell sky130_fd_pr__cap_mim_m3_1 w 30 l 30] name hx hy
+    lassign [device_cell sky130_fd_pr__cap_mim_m3_1 w 28 l 28] name hx hy
     lassign $nets top bottom
     set dx [expr {$hx + $cap_gap / 2.0}]
     set dy [expr {2 * $hy + $cap_gap}]
@@ -264,8 +264,8 @@ set precharge_a [list mos $P 10 1 3 {pra VBP VDDA VDDA}]
 set precharge_b [list mos $P 10 1 3 {prb VBP VDDA VDDA}]
 set switch_a [list mos $P 2 0.15 1 {VNA pre_b pra VDDA}]
 set switch_b [list mos $P 2 0.15 1 {VNB pre_b prb VDDA}]
-set detector_a [list mos $NL 4 2 1 {vnlow VNA VSSA VSSA}]
-set detector_b [list mos $NL 4 2 1 {vnlow VNB VSSA VSSA}]
+set detector_a [list mos $NL 4 2 4 {vnlow VNA VSSA VSSA}]
+set detector_b [list mos $NL 4 2 4 {vnlow VNB VSSA VSSA}]
 set run_nor [list \
     [list mos $P 0.42 0.15 1 {run_mid vnlow VDDA VDDA}] [list mos $P 0.42 0.15 1 {run en_b run_mid VDDA}] \
     [list mos $N 0.42 0.15 1 {run vnlow VSSA VSSA}] [list mos $N 0.42 0.15 1 {run en_b VSSA VSSA}]]
@@ -275,7 +275,7 @@ set precharge_nand [list \
 set enable_inverter [list \
     [list mos $N 0.42 0.15 1 {en_b EN VSSA VSSA}] [list mos $P 0.42 0.15 1 {en_b EN VDDA VDDA}]]
 set detector_pulls [list \
-    [list mos $P 0.84 8 1 {vnlow VBP VDDA VDDA}] [list mos $P 0.42 0.15 1 {vnlow EN VDDA VDDA}]]
+    [list mos $P 0.42 8 1 {vnlow VBP VDDA VDDA}] [list mos $P 0.42 0.15 1 {vnlow EN VDDA VDDA}]]
 
 # input pair, four units a side over two rows, dummies at the ends
 set pair_a [list mos $P 10 0.5 4 {VNA VREF sa well}]
@@ -339,8 +339,8 @@ foreach {stage in out} {2 n1 n2 3 n2 t1 4 t1 t2 5 t2 n5} {
     dict set stages $stage [list [list mos $P 3 0.6 1 "@$out @$in VDDA VDDA"] [list mos $N 1.5 0.6 1 "@$out @$in @vg VSSA"]]
 }
 set ring_devices [list \
-    [list mos $P 0.42 0.15 1 {@runb run VDDA VDDA}] [list mos $N 0.42 0.15 1 {@runb run VSSA VSSA}] \
-    [list mos $N 2 0.15 1 {@vg @runb VSSA VSSA}]]
+    [list mos $P 0.84 0.6 1 {@rep pre_b VDDA VDDA}] [list mos $N 0.42 0.6 1 {@rep @rep @vg VSSA}] \
+    [list mos $N 2 0.15 1 {@vg en_b VSSA VSSA}]]
 foreach stage $stage_order { lappend ring_devices {*}[dict get $stages $stage] }
 set ring_upper [string map {@ a_} $ring_devices]
 lappend ring_upper skip
@@ -359,7 +359,7 @@ lappend rows [list up c6a {*}$ring_upper] [list down c6b {*}$ring_lower] [list u
 # ring nodes to their ring's channel, supplies, rails and run beyond the rows
 set divert [dict create]
 foreach {row beyond} {{up c6a} c5 {down c6b} c7} {
-    foreach net {VDDA VSSA run a_vg b_vg} { dict set divert "$row $net" $beyond }
+    foreach net {VDDA VSSA run pre_b en_b a_vg b_vg} { dict set divert "$row $net" $beyond }
     foreach item [concat $ring_upper $ring_lower] {
         foreach net [item_nets $item] {
             if {[dict exists $divert "$row $net"]} continue

@@ -2,18 +2,20 @@
 .subckt lunro_core VFB VREF VBP VBPC EN TA1 TA2 TB1 TB2 VNA VNB VDDA VSSA
 xpair VFB VREF VBP VBPC EN VNA VNB VDDA VSSA lunro_pair
 * ring A runs on the VREF-side branch, so a positive dV speeds it up
-xringa VNA run TA1 TA2 VDDA VSSA lunro_ring
-xringb VNB run TB1 TB2 VDDA VSSA lunro_ring
+xringa VNA run pre_b enb TA1 TA2 VDDA VSSA lunro_ring
+xringb VNB run pre_b enb TB1 TB2 VDDA VSSA lunro_ring
 
-* Wake-up. Both loads are charged together and both rings held, with VG at VSSA, until
-* the loads' common mode is within about 70 mV of final. A ring that runs while its sink
-* is still off pumps VG up and stalls, and VG then takes the ring's time constant to return.
+* Wake-up. Both loads are charged together and both rings held until the loads' common
+* mode is near final, while a follower in each ring presets VG. A ring that runs while its
+* sink is still off pumps VG up and stalls, and VG then takes the ring's time constant to return.
 
-* common-mode detector: two lvt at the loads' L against 1/70 of a tail half. The sum of
-* the two currents only grows with dV, so it trips over the whole input range.
-xdeta vnlow VNA VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdetb vnlow VNB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdetpu vnlow VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=8 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* common-mode detector: two lvt at the loads' L against 1/140 of a tail half. The sum of
+* the two currents only grows with dV, so it trips over the whole input range. Both loads
+* are precharged alike, so at the range ends the low-current load overshoots its final VN:
+* by 100 mV at ss_cold, -240 mV with 4/2 against 1/70, and by 80 mV with these.
+xdeta vnlow VNA VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
+xdetb vnlow VNB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
+xdetpu vnlow VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdetoff vnlow EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * run = EN and not vnlow, precharge = EN and vnlow

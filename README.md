@@ -75,7 +75,7 @@ Each branch of the degenerated pair ends in a diode load, an nfet_01v8_lvt of
 240/2 um over 8 kOhm of res_high_po. Each ring copies its branch once, through a
 sink made of two such units, so its current is twice the branch current, about
 20 uA at dV = 0. The ring is five inverters between VDDA and a rail VG that the
-sink pulls down, with 7.5 pF of MIM from VG to VDDA. The ring draws its own
+sink pulls down, with 6.5 pF of MIM from VG to VDDA. The ring draws its own
 current from VG, so it runs at f = I / (C V_ring), near 97 MHz at tt on the
 extracted core. V_ring is set by the body-biased thresholds of the ring's own
 devices, so the ring's gain moves by less than 4 % over corners and supply
@@ -86,14 +86,15 @@ of ten of them, which is what brought the offset from 35 mV to under 2 mV
 about 2 mV, and the ring answers a change of current with a time constant near
 0.1 us.
 
-The first stage of each ring is a NAND with a signal run, and VG is held at
-VSSA while run is low, so the ring stops at its rails without a fight and
-starts at full supply, charging VG up itself. At wake-up, two pfets on VBP
-charge VNA and VNB at about four times the branch current until a detector on
-the loads' common mode trips, about 70 mV below its final value, and only then
-does run rise. A ring that ran while its sink was still off would pump VG up
-and stall, and it took 0.85 us to recover at ss_cold
-(`doc/notes/wake-precharge.md`). A cross-coupled pmos-input level shifter on
+The first stage of each ring is a NAND with a signal run, so the ring stops at
+its rails without a fight. At wake-up, two pfets on VBP charge VNA and VNB at
+about four times the branch current until a detector on the loads' common mode
+trips, and only then does run rise. A ring that ran while its sink was still
+off would pump VG up and stall, and it took 0.85 us to recover at ss_cold
+(`doc/notes/wake-precharge.md`). While the ring waits, a follower (one nfet
+with its gate and drain at VDDA) feeds VG against the sink, so the ring starts
+near its final rate. VG is held at VSSA in power-down
+(`doc/notes/wake-range-ends.md`). A cross-coupled pmos-input level shifter on
 two adjacent taps restores each ring onto VDDD.
 
 The core (pair, tail, loads, sinks, rail capacitors and both rings) is drawn by
@@ -154,7 +155,7 @@ pytest, and matplotlib for `make datasheet`, which installs it.
 | `make sim` | builds the logic and runs the nine-input conversion at tt, then prints each input with its four codes and their mean |
 | `make test` | builds everything, runs the unit tests and `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the core, extracts it and merges its fingers; `make layout-png` redraws the picture |
-| `make headroom` | DC sweep over the nine inputs at ss_cold and ff_hot, printing the pair and tail voltages |
+| `make headroom` | DC sweep over the nine inputs at ss_cold and ff_hot, printing the pair and tail voltages, then each ring's VG and sink voltage from a transient through the same inputs |
 | `make ring-study` | one ring with its current path, both topologies and the first cut, at five corners and on 30 samples |
 | `make crossed` | offset, startup, window and convert5 at the crossed corners |
 | `make offset-300` | the offset bench on 300 mismatch samples at tt |
