@@ -1,4 +1,4 @@
-lunro ripple: 100 mV pp at 1 MHz on the supply rail at dV = +120 mV, two phases
+lunro ripple: 100 mV pp at 1 MHz on the supply rail at dV = -240 mV, two phases
 .include fixture.spice
 .include logic.spice
 
@@ -10,7 +10,9 @@ brail rail 0 v={vdd} + (time > 3.25u ? 0.05 * (time < 7.25u ? sin(2 * pi * fr * 
 vclk clk_src 0 pulse(0 {vddd} 250n 0.5n 0.5n 249.5n 500n)
 ven en_src 0 pwl(0 0 20n 0 20.5n {vddd})
 vrst rst_src 0 pwl(0 0 100n 0 100.5n {vddd})
-vdv dv 0 0.120
+* the input where the rings differ most (doc/notes/ripple-input.md)
+.param ripple_dv=-0.240
+vdv dv 0 {ripple_dv}
 evfb vfb_src vref_src dv 0 1
 
 .tran 0.1n 10.1u 0 0.1n
