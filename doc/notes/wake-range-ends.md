@@ -86,4 +86,7 @@ The offset bench at tt (`signoff sim signoff/lunro.toml offset --corner tt
 --samples 0`, 106 CPU-s) read, on the extraction of commit 5255379 and on
 the new one, offset 0.744 and 0.880 mV,
 KADC 272.75 and 273.54 kHz/mV, ring A 98.18 and 97.93 MHz, and a worst kick of
-2.13 and 2.36 mV (ring B's VG, from the smaller rail capacitor).
+2.13 and 2.36 mV (ring B's VG, from the smaller rail capacitor). On the new
+core the worst kick is 2.43 mV at ss_cold and 2.02 mV at ff_hot (ring_kick
+allows 5 mV). The core's DRC, LVS and planted layout fault pass
+(`signoff run signoff/lunro_core.toml --only drc,lvs` and `--only faults`).
