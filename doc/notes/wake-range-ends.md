@@ -3,7 +3,7 @@
 The wake bench now wakes the macro at dV = -240 mV and, after 2.04 us of
 power-down, at +225 mV. On the core of commit 5255379 the new bench read
 s = 0.54 us at tt and 0.61 us at ff_hot (`signoff sim signoff/lunro.toml wake
---corner tt,ff_hot`), and the review found 0.64 us at ss_cold, against the
+--corner tt,ff_hot`, 382 and 384 CPU-s), and the review found 0.64 us at ss_cold, against the
 0.5 us that the wake_settle row allows. The slow ring is always the one on the
 low-current side, ring A at -240 mV and ring B at +225 mV.
 
@@ -65,7 +65,8 @@ to 0.13 V at 0.2 us against its final 0.28 V, and it was taken out again.
 
 The wake bench on the drawn core (`make layout`, then `signoff sim
 signoff/lunro.toml wake`). CPU is ngspice's total analysis time, with the
-machine carrying 10 to 12 simulations on 8 cores.
+machine carrying 7 to 12 simulations on 8 cores, which is why it reads above
+the 382 and 384 CPU-s of the first paragraph.
 
 | corner | s at -240 mV | s at +225 mV | wake_us | valid_bad_codes | CPU |
 |---|---|---|---|---|---|
@@ -78,15 +79,15 @@ wake_settle is met at tt and ss_cold and missed at ff_hot, where ring A at
 ff_hot the bias's kick pulls VBP to 0.43 V against its final 0.88 V about
 30 ns after EN, the tail then charges the low-current load to 0.64 V against
 its final 0.34 V, and the sink's source reads four times its final voltage
-0.1 us after EN and 16 % above it at 0.3 us. The ring follows its sink, so the fix belongs
-in the kick, not in the ring; a shorter kick would slow VBP at ss_cold, where
-the margin is 18 ns. The row stands in signoff/pending.
+0.1 us after EN and 16 % above it at 0.3 us. The ring follows its sink, so
+the fix belongs in the kick, not in the ring. A shorter kick would slow VBP at
+ss_cold, where the margin is 18 ns. The row stands in signoff/pending.
 
 The offset bench at tt (`signoff sim signoff/lunro.toml offset --corner tt
---samples 0`, 106 CPU-s) read, on the extraction of commit 5255379 and on
-the new one, offset 0.744 and 0.880 mV,
-KADC 272.75 and 273.54 kHz/mV, ring A 98.18 and 97.93 MHz, and a worst kick of
-2.13 and 2.36 mV (ring B's VG, from the smaller rail capacitor). On the new
+--samples 0`, 87 and 106 CPU-s) read, on the extraction of commit 5255379
+and on the new one, offset 0.744 and 0.880 mV, KADC 272.75 and
+273.54 kHz/mV, ring A 98.18 and 97.93 MHz, and a worst kick of 2.13 and
+2.36 mV (ring B's VG, from the smaller rail capacitor). On the new
 core the worst kick is 2.43 mV at ss_cold and 2.02 mV at ff_hot (ring_kick
 allows 5 mV). The core's DRC, LVS and planted layout fault pass
 (`signoff run signoff/lunro_core.toml --only drc,lvs` and `--only faults`).
