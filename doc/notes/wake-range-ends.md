@@ -91,3 +91,6 @@ and on the new one, offset 0.744 and 0.880 mV, KADC 272.75 and
 core the worst kick is 2.43 mV at ss_cold and 2.02 mV at ff_hot (ring_kick
 allows 5 mV). The core's DRC, LVS and planted layout fault pass
 (`signoff run signoff/lunro_core.toml --only drc,lvs` and `--only faults`).
+core5 reads 0.112, 0.097 and 0.124 LSB at tt, ss_cold and ff_hot (427, 397
+and 496 CPU-s), against 0.106, 0.092 and 0.126 in the CI run of 484c1f6.
+convert9, convert5, window and the model bench were not run on the new core.
