@@ -115,7 +115,7 @@ vfb vfb_src vref_src 0
 .meas tran node_low_v min v(vnb) from=0.1u to=1.8u
 .meas tran node_over_vdda_v max par('v(vnb) - v(vdda)') from=0.1u to=1.8u
 
-* wake-up circuit and ring rails
+* wake-up circuit, ring rails and their presets
 .meas tran node_low_v min v(xcore.enb) from=0.1u to=1.8u
 .meas tran node_over_vdda_v max par('v(xcore.enb) - v(vdda)') from=0.1u to=1.8u
 .meas tran node_low_v min v(xcore.vnlow) from=0.1u to=1.8u
@@ -136,6 +136,10 @@ vfb vfb_src vref_src 0
 .meas tran node_over_vdda_v max par('v(xcore.xringa.vg) - v(vdda)') from=0.1u to=1.8u
 .meas tran node_low_v min v(xcore.xringb.vg) from=0.1u to=1.8u
 .meas tran node_over_vdda_v max par('v(xcore.xringb.vg) - v(vdda)') from=0.1u to=1.8u
+.meas tran node_low_v min v(xcore.xringa.rep) from=0.1u to=1.8u
+.meas tran node_over_vdda_v max par('v(xcore.xringa.rep) - v(vdda)') from=0.1u to=1.8u
+.meas tran node_low_v min v(xcore.xringb.rep) from=0.1u to=1.8u
+.meas tran node_over_vdda_v max par('v(xcore.xringb.rep) - v(vdda)') from=0.1u to=1.8u
 .control
 set num_threads=1
 .endc

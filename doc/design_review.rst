@@ -282,3 +282,131 @@ Review of the first cut (FC1 to FC5)
      - medium
      - 2.04 us of power-down before the second phase, checked by the script.
      - Bench ``wake``; doc/notes/wake-settled-phase.md.
+
+Revision 3 (DR19 to DR29)
+-------------------------
+
+A review of the built macro looked where no bench did (DR19 to DR23), and the
+revised plan with its calibrated mode was reviewed as well (DR24 to DR29). The
+calibrated mode is not built yet, so its findings name the runs that will cover
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR19
+     - The window's margin was lag: 1.4 to 2 mV of static hysteresis, the
+       rest of the 20 mV between its trips on the window bench's 20 mV/us
+       ramps was about 10 mV of lag each way, and the rising trip read
+       61.1 mV at ff_hot against 65.
+     - high
+     - A wider switched sink gives 6 to 8.5 mV of static hysteresis, and each
+       decision node is tied through about 1 MOhm to a replica of its
+       inverter, which takes the lag to about 6.4 mV at 20 mV/us. The plan's
+       3 mV is not met: the pair's own outputs lag 2.1 mV there, and the
+       window cannot change them (doc/notes/window-lag.md, listed in
+       signoff/pending).
+     - Bench ``window_dc`` (slow ramps, bias, pair and window) at every
+       corner, rows window_hysteresis_high and _low and window_centre_high
+       and _low, and its 30 samples at tt for the 3-sigma rows of both static
+       trips; bench ``window`` for the specification's rows; planted fault
+       ``window_ratio`` (caught by window_centre_high).
+   * - DR20
+     - EN from VDDD drove VDDA gates: with VDDA at 1.98 V and VDDD at 1.62 V
+       the power-down pull-ups kept 0.36 V of gate drive and ring A fell from
+       106.5 to 83.2 MHz.
+     - high
+     - EN goes onto VDDA once, in lunro_level, and every VDDA gate takes its
+       output. The restorers drive their VDDD output from the latch side that
+       is low while the ring is stopped, and the window latches its flags onto
+       VDDD, so neither draws current in power-down at either split. The
+       split bench also found that the bench supplies made VDDD wrong whenever
+       the supplies were split (doc/notes/supply-split.md).
+     - Bench ``split`` at every corner, VDDA 1.98 V with VDDD 1.62 V and the
+       reverse: rows split_gain, split_offset, split_clocks, split_flags and
+       split_powerdown (tt).
+   * - DR21
+     - The tail's mid nodes fell to -1.9 V at every wake-up at ff_hot, because
+       their holds let go before the bias kick.
+     - high
+     - A core port HOLD_N, raised by the bias once EN is high and the kick is
+       over, holds ta and tb. The power bench's row found four more nodes
+       beyond 0.3 V of a rail, each now held or clamped
+       (doc/notes/node-excursion.md).
+     - Bench ``power`` at every corner, rows node_low and node_high over every
+       internal node of the level shifter, the bias, the pair and the core's
+       wake-up circuit; planted fault ``tail_hold`` (caught by node_low).
+   * - DR22
+     - Wake-up is worst at the range ends, where the bench never ran: s from
+       ring edges 0.64 us at -240 mV and 0.63 us at +225 mV at ss_cold.
+     - high
+     - The wake bench's two wake-ups moved to -240 and +225 mV, each judged
+       against its own end. The detector trips lower, and while the ring is
+       held a follower presets VG near its final value in place of VSSA, with
+       6.5 pF of rail capacitor in place of 7.5 pF. s is 0.458, 0.482 and
+       0.537 us at tt, ss_cold and ff_hot, so ff_hot misses by 37 ns: the
+       kick overdrives the tail there (doc/notes/wake-range-ends.md, listed
+       in signoff/pending).
+     - Bench ``wake`` at every corner, row wake_settle, besides wake_up and
+       wake_valid_codes.
+   * - DR23
+     - Supply rejection is worst at the range ends: at ss_cold and -240 mV a
+       50 mV supply step moved D by 1.14 LSB, and the faster ring's sink kept
+       about 40 mV.
+     - high
+     - The ripple bench now runs at -240 mV, the worst of -240, +120 and
+       +225 mV at ss_cold (1.194, 0.382 and 0.942 LSB,
+       doc/notes/ripple-input.md). There it reads 1.207 LSB at ss_cold against
+       the specification's 1 LSB, and the faster sink keeps 49 mV against the
+       plan's 0.1 V. The fix (a smaller V_ring or less degeneration) changes
+       the ring's gain and is not made yet (doc/notes/sink-headroom.md, listed
+       in signoff/pending).
+     - Bench ``ripple`` at every corner; ``make headroom``.
+   * - DR24
+     - A tail taken from VREF over a resistor does not hold the gain: it goes
+       as R^-0.79 today and would reach +31 % at the crossed corner.
+     - high
+     - The tail stays on IREF, and the gain is to be held by a calibration
+       against VREF.
+     - Not built yet: the calibrated mode, with the offset bench's calibrated
+       gain per sample and ``make calibrate``.
+   * - DR25
+     - Switches that follow the CAL pin, while the logic runs the sequence,
+       store real error as offset after a one-period CAL pulse, and leave the
+       input shorted with VALID high through a power-down.
+     - high
+     - The switches are to follow cal_short and cal_step from the logic,
+       shifted to VDDA by lunro_level; EN, CAL or RST_N falling aborts.
+     - Not built yet: logic bench cases for the mode changes.
+   * - DR26
+     - Everything scaled with VREF would starve the rings during a soft-start.
+     - medium
+     - The tail stays on IREF, so in the plain mode VREF is only the
+       reference; the calibration needs VREF settled.
+     - Benches ``startup`` and ``iref_late`` as before; the calibration
+       record at VREF 0.15 V is not built yet.
+   * - DR27
+     - A wake-up of 1.5 us cannot be met, since 1.25 us of the figure are the
+       CLK wait, the sample and the output edge.
+     - medium
+     - s, the circuit's own part, is budgeted at 0.5 us at both range ends
+       and every corner.
+     - Bench ``wake``, row wake_settle (see DR22).
+   * - DR28
+     - The calibrated mode's runs would break the CPU budget.
+     - high
+     - The offset bench is to measure the gate on VREF and on VSSA in its own
+       transient; the calibration's arithmetic runs on the model.
+     - doc/notes/cost.md; the runs themselves are not built yet.
+   * - DR29
+     - The window flags would follow the calibration's step to VSSA.
+     - medium
+     - WIN_HI and WIN_LO are to be held low while the input is not VFB.
+     - Not built yet: a logic bench case or a transistor run through a
+       calibration.

@@ -313,7 +313,7 @@ set group_b [list $load_dummy $copy_b $load_b $copy_b $load_dummy]
 set rows [list \
     [list down c0 $hold_a $tail_dummy $tail_a $tail_b $tail_dummy $hold_b] \
     [list up c0 $tail_dummy $tail_b $tail_a $tail_dummy] \
-    [list down c1 {*}$run_nor $hold_pra $precharge_a $casc_a $casc_b $precharge_b $hold_prb {*}$precharge_nand] \
+    [list down c1 $hold_pra {*}$run_nor $precharge_a $casc_a $casc_b $precharge_b {*}$precharge_nand $hold_prb] \
     [list up c1 {*}$enable_inverter $detector_a $switch_a $casc_b $casc_a $switch_b $detector_b {*}$detector_pulls] \
     [list up c2 $pair_dummy $pair_a $pair_b $pair_a $pair_b $pair_dummy] \
     [list down c3 $pair_dummy $pair_b $pair_a $pair_b $pair_a $pair_dummy] \

@@ -31,6 +31,22 @@ The ports, operating conditions, the results at each corner with the model's
 parameters, the linearity, ripple and noise records and the plots are in
 [doc/datasheet.md](doc/datasheet.md).
 
+## Getting started
+
+On a machine of this kind (the EDA tools, the sky130A PDK under `$PDK_ROOT` and
+OpenROAD-flow-scripts under `$FLOW_HOME` installed), a fresh clone needs only
+two commands. Each builds what it needs first: the logic's d_cosim library and
+counter netlist, the drawn core with its extraction, and the Python packages
+(numpy and pytest, with pip).
+
+| command | what it runs | time on 8 cores |
+|---|---|---|
+| `make sim` | the nine-input conversion at tt, one ngspice run, with a line every 30 s while it simulates | SIM_TIME |
+| `make test` | the unit tests and `signoff run` on both configurations, as CI does | TEST_TIME |
+
+`make sim` ends with the four codes at each input, and `make test` with each
+configuration's verdict.
+
 ## Results
 
 The figures below come from one run: `.ci/run` in a fresh clone of commit
@@ -125,7 +141,7 @@ lets abc map it (`doc/notes/flow-adder-map.md`).
 
 | folder | content |
 |---|---|
-| spice/ | one hand-written subcircuit a block: lunro_bias, lunro_pair, lunro_ring, lunro_restorer, lunro_window, lunro_decap, and the parents lunro_core and lunro_afe |
+| spice/ | one hand-written subcircuit a block: lunro_level, lunro_bias, lunro_pair, lunro_ring, lunro_restorer, lunro_window, lunro_decap, and the parents lunro_core and lunro_afe |
 | layout/ | the Magic script that draws lunro_core, the configuration that extracts it, and its picture script |
 | rtl/ | the conversion logic in SystemVerilog, its d_cosim wrapper, the counters that are also synthesised to kit cells, and the real-number model |
 | flow/ | the configuration, constraints and script that take the logic through OpenROAD-flow-scripts |
