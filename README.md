@@ -113,6 +113,17 @@ near its final rate. VG is held at VSSA in power-down
 (`doc/notes/wake-range-ends.md`). A cross-coupled pmos-input level shifter on
 two adjacent taps restores each ring onto VDDD.
 
+VDDA and VDDD are independent supplies, and either may be 0.36 V above the
+other. EN arrives on VDDD and is shifted onto VDDA once, in lunro_level, and
+every VDDA gate takes its output. The restorers drive their VDDD output from the
+latch side that is low while the ring is stopped, and the window latches its
+flags onto VDDD, so no VDDD device is left half on in power-down
+(`doc/notes/supply-split.md`). Every internal node of the bias, the pair and the
+wake-up circuit stays within 0.3 V of the rails through a wake-up and a
+power-down. The bias kicks its mirrors for about 30 ns at EN, and it raises
+HOLD_N, which releases the tail's mid nodes, only once the kick is over
+(`doc/notes/node-excursion.md`).
+
 The core (pair, tail, loads, sinks, rail capacitors and both rings) is drawn by
 `layout/lunro_core.tcl` from the kit's device generators (`make layout`); the
 picture is `doc/lunro_core_layout.png`. The pair is common-centroid with dummies,
