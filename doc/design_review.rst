@@ -330,7 +330,8 @@ them.
        the supplies were split (doc/notes/supply-split.md).
      - Bench ``split`` at every corner, VDDA 1.98 V with VDDD 1.62 V and the
        reverse: rows split_gain, split_offset, split_clocks, split_flags and
-       split_powerdown (tt).
+       split_powerdown (tt). CI run of 90d2da8: KADC 262.3 to 274.6 kHz/mV,
+       offset 0.79 to 0.90 mV, power-down 0.004 uA at tt.
    * - DR21
      - The tail's mid nodes fell to -1.9 V at every wake-up at ff_hot, because
        their holds let go before the bias kick.
@@ -341,7 +342,8 @@ them.
        (doc/notes/node-excursion.md).
      - Bench ``power`` at every corner, rows node_low and node_high over every
        internal node of the level shifter, the bias, the pair and the core's
-       wake-up circuit; planted fault ``tail_hold`` (caught by node_low).
+       wake-up circuit; planted fault ``tail_hold`` (caught by node_low). CI
+       run of 90d2da8: lowest node -0.153 V, highest 0.247 V over VDDA.
    * - DR22
      - Wake-up is worst at the range ends, where the bench never ran: s from
        ring edges 0.64 us at -240 mV and 0.63 us at +225 mV at ss_cold.
@@ -349,8 +351,9 @@ them.
      - The wake bench's two wake-ups moved to -240 and +225 mV, each judged
        against its own end. The detector trips lower, and while the ring is
        held a follower presets VG near its final value in place of VSSA, with
-       6.5 pF of rail capacitor in place of 7.5 pF. s is 0.458, 0.482 and
-       0.537 us at tt, ss_cold and ff_hot, so ff_hot misses by 37 ns: the
+       6.5 pF of rail capacitor in place of 7.5 pF. s is at most 0.459, 0.497
+       and 0.535 us at tt, ss_cold and ff_hot (CI run of 90d2da8), so ff_hot
+       misses by 35 ns: the
        kick overdrives the tail there (doc/notes/wake-range-ends.md, listed
        in signoff/pending).
      - Bench ``wake`` at every corner, row wake_settle, besides wake_up and
@@ -362,7 +365,8 @@ them.
      - high
      - The ripple bench now runs at -240 mV, the worst of -240, +120 and
        +225 mV at ss_cold (1.194, 0.382 and 0.942 LSB,
-       doc/notes/ripple-input.md). There it reads 1.207 LSB at ss_cold against
+       doc/notes/ripple-input.md). There it reads 1.139 LSB at ss_cold (CI
+       run of 90d2da8) against
        the specification's 1 LSB, and the faster sink keeps 49 mV against the
        plan's 0.1 V. The fix (a smaller V_ring or less degeneration) changes
        the ring's gain and is not made yet (doc/notes/sink-headroom.md, listed
@@ -403,7 +407,8 @@ them.
      - high
      - The offset bench is to measure the gate on VREF and on VSSA in its own
        transient; the calibration's arithmetic runs on the model.
-     - doc/notes/cost.md; the runs themselves are not built yet.
+     - doc/notes/cost.md; the runs themselves are not built yet. The CI run
+       of 90d2da8 is itself far over the budget (signoff/pending).
    * - DR29
      - The window flags would follow the calibration's step to VSSA.
      - medium

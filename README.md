@@ -41,8 +41,8 @@ counter netlist, the drawn core with its extraction, and the Python packages
 
 | command | what it runs | time on 8 cores |
 |---|---|---|
-| `make sim` | the nine-input conversion at tt, one ngspice run, with a line every 30 s while it simulates | SIM_TIME |
-| `make test` | the unit tests and `signoff run` on both configurations, as CI does | TEST_TIME |
+| `make sim` | the nine-input conversion at tt, one ngspice run, with a line every 30 s while it simulates | about 35 minutes (convert9 read 2,175 CPU-s in the CI run of 90d2da8) |
+| `make test` | the unit tests and `signoff run` on both configurations, as CI does | about 60 minutes (3,621 s in the CI run of 90d2da8) |
 
 `make sim` ends with the four codes at each input, and `make test` with each
 configuration's verdict.
@@ -50,40 +50,55 @@ configuration's verdict.
 ## Results
 
 The figures below come from one run: `.ci/run` in a fresh clone of commit
-484c1f6 with an empty HOME, on this 8-core machine, 2026-12-21 (`signoff run`
-on both configurations, logs in build/signoff/). The core (pair, tail, loads,
-the rings' sinks, rail capacitors, both rings and the wake-up circuit) is
-simulated from Magic's extraction of its layout; the bias, restorers and
-window are not drawn and are simulated from their schematics, which is why
-signoff labels every row "on the schematic". The model rows compare the
-real-number model with those transistors.
+90d2da8 with an empty HOME and a read-only copy of shared/ beside it, on this
+8-core machine, 2026-12-21 (`signoff run` on both configurations, logs in
+build/signoff/). The core (pair, tail, loads, the rings' sinks and presets,
+rail capacitors, both rings and the wake-up circuit) is simulated from Magic's
+extraction of its layout. The level shifter, bias, restorers and window are
+not drawn and are simulated from their schematics, which is why signoff labels
+every row "on the schematic". The model rows compare the real-number model
+with those transistors.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | code_typical, nine inputs, worst mean error | 1 LSB | 0.50 | | |
 | code_corners, five inputs, worst mean error | 1 LSB | 0.25 | 0.25 | 0.25 |
-| offset, mean +- 3 sigma of 30 samples | +-15 mV | -4.0 to +6.1 | | |
-| supply_ripple, worst shift of the unquantised code | 1 LSB | 0.029 | 0.382 | 0.030 |
-| window_high, rising and falling trip | 25 to 65 mV | 59.1, 39.4 | 58.6, 38.6 | 61.1, 40.4 |
-| window_low, rising and falling trip | -65 to -25 mV | -59.5, -39.7 | -58.9, -39.0 | -61.4, -40.6 |
-| wake_up | 2 us | 1.73 | 1.84 | 1.78 |
+| offset, mean +- 3 sigma of 30 samples | +-15 mV | -3.6 to +5.3 | | |
+| supply_ripple at -240 mV, worst shift of the unquantised code | 1 LSB | 0.047 | 1.139 (missed, pending) | 0.055 |
+| window_high, rising and falling trip | 25 to 65 mV | 56.4, 36.5 | 56.0, 36.7 | 57.9, 36.7 |
+| window_low, rising and falling trip | -65 to -25 mV | -56.6, -36.8 | -56.2, -36.8 | -58.0, -36.8 |
+| wake_up | 2 us | 1.71 | 1.75 | 1.78 |
 | wake_valid_codes | 0 | 0 | 0 | 0 |
-| startup, tail current ratio | 0.9 to 1.1 | 1.001 | 0.999 | 1.000 |
-| active_power | 300 uW | 183.4 | | |
-| powerdown_current | 1 uA | 0.002 | | 1.29 (stretch row, 5 uA) |
-| model_agreement, model against transistors at nine inputs | 1 LSB | 0.058 | 0.191 | 0.090 |
-| model_inl (stretch) | 0.5 LSB | 0.006 | 0.165 | 0.009 |
+| startup, tail current ratio | 0.9 to 1.1 | 1.000 | 1.000 | 0.998 |
+| active_power | 300 uW | 187.4 | | |
+| powerdown_current | 1 uA | 0.003 | | 1.96 (stretch row, 5 uA) |
+| model_agreement, model against transistors at nine inputs | 1 LSB | 0.040 | 0.221 | 0.088 |
+| model_inl (stretch) | 0.5 LSB | 0.018 | 0.152 | 0.001 |
 | logic_bench, logic_reset: failures, unknown outputs | 0 | 0, 0 | | |
 | logic_setup_slack, logic_hold_slack, logic_route | 0 ns, 0 ns, 0 | 0.218, 0.208, 0 | | |
-| ring_kick (project row), worst kick | 5 mV | 2.13 | 2.28 | 1.83 |
-| core_code (lunro_core.toml), core5 | 1 LSB | 0.106 | 0.092 | 0.126 |
+| ring_kick (project row), worst kick | 5 mV | 2.41 | 2.47 | 2.08 |
+| wake_settle (project row), s at -240 and +225 mV | 0.5 us | 0.459, 0.450 | 0.497, 0.480 | 0.535, 0.524 (missed, pending) |
+| node_low, node_high (project rows), worst node | -0.3 V, +0.3 V over VDDA | -0.134, 0.247 | -0.153, 0.220 | -0.107, 0.232 |
+| split_gain at both supply splits (project row) | 213.4 to 320 kHz/mV | 269.4 to 269.9 | 262.3 to 264.8 | 269.6 to 274.6 |
+| split_offset at both supply splits (project row) | +-15 mV | 0.81 to 0.85 | 0.79 | 0.89 to 0.90 |
+| split_clocks, swing over VDDD (project row) | at least 0.95 | 1.029 | 1.020 | 1.006 |
+| split_powerdown (project row) | 1 uA | 0.004 | | |
+| restorer_clocks, missed clock edges at -240 and +225 mV (project row) | 0 | 0 | 0 | 0 |
+| window_hysteresis_high and _low (project rows) | 5 to 10 mV | 7.2, 7.3 | 6.3, 6.3 | 8.5, 8.5 |
+| window_centre_high and _low (project rows) | +-42 to 48 mV | 44.5, -44.5 | 43.6, -43.7 | 44.4, -44.4 |
+| window static trips, mean +- 3 sigma of 30 samples (project rows) | 25 to 65 mV | rising 38.5 to 59.3, falling 31.0 to 51.9 (upper); rising -58.5 to -37.7, falling -51.2 to -30.4 (lower) | | |
+| core_code (lunro_core.toml), core5 | 1 LSB | 0.113 | 0.097 | 0.125 |
 
 CI prints `signoff/pending`, the rows and parts not met or not built, and
-both configurations end in SIGNOFF OPEN because of them. The four planted
-faults (window_ratio, gray_decode and restorer_latch in signoff/lunro.toml,
-core_cap_net in signoff/lunro_core.toml) were all caught. The 300-sample offset
-run, the crossed corners, the runs the review asked for and the cost of CI are
-in doc/notes (offset-300.md, crossed-corners.md, review-runs.md, cost.md).
+both configurations end in SIGNOFF OPEN because of them. In this run
+signoff/lunro.toml missed supply_ripple at ss_cold and wake_settle at ff_hot,
+both on the pending list. The four planted faults of a CI run (window_ratio,
+gray_decode, restorer_latch and tail_hold in signoff/lunro.toml) were all
+caught, and so was core_cap_net in signoff/lunro_core.toml; restorer_latch_model
+runs with `--release` only. The
+300-sample offset run, the crossed corners, the runs the review asked for and
+the cost of CI are in doc/notes (offset-300.md, crossed-corners.md,
+review-runs.md, cost.md).
 
 ## Design
 

@@ -65,6 +65,13 @@ wrong with VALID high, and VALID falls from the next code.
 
 ## Characteristics
 
+The tables and plots of this datasheet are from the CI run of commit 484c1f6.
+Since then the level shifter, the tail holds, the window's hysteresis, the
+rings' VG preset and the range-end wake-up and ripple benches have changed the
+circuit, and the figures of the present tree are in the README's results table
+(CI run of 90d2da8). This datasheet is re-made from one run when the whole
+macro is drawn.
+
 From the CI run of commit 484c1f6 (`.ci/run` in a fresh clone, `signoff run`
 on signoff/lunro.toml and signoff/lunro_core.toml, 2026-12-21), extracted core
 with the other blocks from their schematics. The row names are those of the

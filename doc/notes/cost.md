@@ -1,11 +1,115 @@
 # Simulation cost
 
-The budget for the whole of CI is 180 CPU-minutes of simulation, so that eight
-cores finish in about 30 minutes and two within CI's 120. The CI run of commit
-484c1f6, with the model bench, the flow and all four planted faults, took
-161 CPU-minutes of ngspice and about 3 of the flow, 164 in all.
+The plan's budget for the whole of CI is 150 CPU-minutes of simulation in a
+quiet fresh-clone run on this kind of machine, so that a machine of two cores
+finishes within CI's 120 minutes. The CI run of commit 90d2da8 took
+380 CPU-minutes, 2.5 times the budget, and the budget is listed in
+signoff/pending.
 
-## The CI run of 484c1f6
+## The CI run of 90d2da8
+
+`.ci/run` in a fresh clone with a read-only copy of shared/ beside it and an
+empty HOME, on this 8-core machine, 2026-12-21, 14:12 to 15:12:43 UTC (3,621 s
+wall, exit 0). Nothing else ran on the machine, except that four convert5
+runs of `make crossed` were stopped in its first minute. The table is ngspice's
+"Total analysis time" of each run and the flow's own CPU time, made by
+`python3 scripts/cpu_table.py build/signoff/lunro build/signoff/lunro_core` in
+the clone. The faults' reruns are in the same folders as the rows they rerun.
+
+| folder | bench | corner | runs | CPU s |
+|---|---|---|---|---|
+| lunro | faults | gray_decode | 1 | 0 (1 runs print no time) |
+| lunro | faults | restorer_latch | 1 | 0 (1 runs print no time) |
+| lunro | faults | tail_hold | 1 | 0 (1 runs print no time) |
+| lunro | faults | window_ratio | 1 | 0 (1 runs print no time) |
+| lunro/faults/gray_decode/run/spec | logic | tt | 1 | 0 (1 runs print no time) |
+| lunro/faults/restorer_latch/run/spec | restorer | ff_hot | 1 | 65 |
+| lunro/faults/restorer_latch/run/spec | restorer | ss_cold | 1 | 59 |
+| lunro/faults/restorer_latch/run/spec | restorer | tt | 1 | 55 |
+| lunro/faults/tail_hold/run/spec | power | ff_hot | 1 | 118 |
+| lunro/faults/tail_hold/run/spec | power | ss_cold | 1 | 105 |
+| lunro/faults/tail_hold/run/spec | power | tt | 1 | 108 |
+| lunro/faults/window_ratio/run/spec | window_dc | ff_hot | 1 | 8 |
+| lunro/faults/window_ratio/run/spec | window_dc | ss_cold | 1 | 8 |
+| lunro/faults/window_ratio/run/spec | window_dc | tt | 1 | 7 |
+| lunro/spec | convert5 | ff_hot | 1 | 1350 |
+| lunro/spec | convert5 | ss_cold | 1 | 1308 |
+| lunro/spec | convert5 | tt | 1 | 1330 |
+| lunro/spec | convert9 | tt | 1 | 2175 |
+| lunro/spec | flow | tt | 1 | 414 |
+| lunro/spec | logic | tt | 1 | 0 (1 runs print no time) |
+| lunro/spec | model | ff_hot | 1 | 473 |
+| lunro/spec | model | ss_cold | 1 | 458 |
+| lunro/spec | model | tt | 1 | 457 |
+| lunro/spec | offset | ff_hot | 1 | 83 |
+| lunro/spec | offset | ss_cold | 1 | 75 |
+| lunro/spec | offset | tt | 1 | 76 |
+| lunro/spec | offset | tt, samples | 30 | 3017 |
+| lunro/spec | power | ff_hot | 1 | 146 |
+| lunro/spec | power | ss_cold | 1 | 150 |
+| lunro/spec | power | tt | 1 | 140 |
+| lunro/spec | restorer | ff_hot | 1 | 76 |
+| lunro/spec | restorer | ss_cold | 1 | 74 |
+| lunro/spec | restorer | tt | 1 | 71 |
+| lunro/spec | ripple | ff_hot | 1 | 909 |
+| lunro/spec | ripple | ss_cold | 1 | 837 |
+| lunro/spec | ripple | tt | 1 | 901 |
+| lunro/spec | split | ff_hot | 1 | 225 |
+| lunro/spec | split | ss_cold | 1 | 231 |
+| lunro/spec | split | tt | 1 | 237 |
+| lunro/spec | startup | ff_hot | 1 | 285 |
+| lunro/spec | startup | ss_cold | 1 | 205 |
+| lunro/spec | startup | tt | 1 | 233 |
+| lunro/spec | wake | ff_hot | 1 | 751 |
+| lunro/spec | wake | ss_cold | 1 | 657 |
+| lunro/spec | wake | tt | 1 | 694 |
+| lunro/spec | window | ff_hot | 1 | 807 |
+| lunro/spec | window | ss_cold | 1 | 782 |
+| lunro/spec | window | tt | 1 | 859 |
+| lunro/spec | window_dc | ff_hot | 1 | 10 |
+| lunro/spec | window_dc | ss_cold | 1 | 11 |
+| lunro/spec | window_dc | tt | 1 | 11 |
+| lunro/spec | window_dc | tt, samples | 30 | 288 |
+| lunro_core | faults | core_cap_net | 1 | 0 (1 runs print no time) |
+| lunro_core/spec | core5 | ff_hot | 1 | 526 |
+| lunro_core/spec | core5 | ss_cold | 1 | 464 |
+| lunro_core/spec | core5 | tt | 1 | 491 |
+
+total: 22820 CPU s, 380.3 CPU min, 7 runs without a time
+
+This machine runs the same deck about 1.6 times slower than the one of the
+CI run of 484c1f6 (offset at tt: 76 against 48 CPU-s for the old bench alone).
+Scaled by that, the decks without the window cost what they did (the offset
+bench of 1.8 us read 75 to 83 CPU-s at the three corners), while every deck
+with the whole fixture costs 1.6 to 2.4 times its old figure: convert5 1,308
+to 1,350 CPU-s against about 560, ripple 837 to 909 against about 460, window
+782 to 859 against about 530. The window's changes (replica inverters on its
+decision nodes, its flags latched onto VDDD) are the likely cause; it was not
+isolated in this run.
+
+## What was taken out, and what was added
+
+| change | effect |
+|---|---|
+| the model bench from 27 to 10.3 us (doc/notes/model-bench-schedule.md) | about 60 % of each model run |
+| the offset bench from three windows in 2.7 us to two in 1.8 us (doc/notes/offset-bench-windows.md) | a third of the 30 samples and the corners |
+| the restorer fault on a 1.65 us restorer bench in place of three model benches | about 20 CPU-minutes |
+| the window fault on window_dc (slow ramps of bias, pair and window, a few CPU-s) in place of three window benches | about 20 CPU-minutes |
+| the window bench ramping only through the rows' bands, 12.5 to 10.05 us | a fifth of each window run |
+| the power bench's power-down phases shortened, 2.7 to 1.8 us | a third of each power run |
+| added: split (two transients a corner), window_dc (3 corners and 30 samples), restorer, power at ss_cold, the tail_hold fault's three power runs | see the table |
+
+## What is left
+
+In order of size: the 30 offset samples, the four conversion benches, the
+ripple, wake and window benches, core5 and the model bench. Each needs its
+transient to be shorter, since a row is not dropped. Three attempts so far, all
+in this run: the model bench, the offset bench and the window bench made
+shorter, and the two costly faults moved to short rows. The next candidates are
+the conversion benches' settling before the first level and between levels,
+and the ripple bench's 2 us between its reference and its first ripple phase.
+
+## Earlier: the CI run of 484c1f6
 
 `.ci/run` in a fresh clone with ../shared beside it and an empty HOME, on this
 8-core machine, 2026-12-21, 04:47 to 05:21 (2,023 s wall, exit 0), with nothing
@@ -51,8 +155,8 @@ rerun.
 ## Two earlier CI runs, before chgtol
 
 `.ci/run` ran twice in a fresh clone with ../shared beside it and an empty
-HOME, on this 8-core machine (/tmp/w/run_ci.sh pattern: `git clone`, then
-`env -i PATH=... HOME=<empty> CI=true PDK_ROOT=... bash .ci/run`):
+HOME, on this 8-core machine (`git clone`, then `env -i PATH=... HOME=<empty>
+CI=true PDK_ROOT=... bash .ci/run`):
 
 | run | commit | wall time | beside it | CPU |
 |---|---|---|---|---|
@@ -121,20 +225,3 @@ Against the CI run of commit 0003898 (233 CPU-minutes without a circuit
 fault), the conversion, ripple and wake benches now cost between a half and
 three quarters of what they did, and the longer window bench with its fault's
 rerun added back about 30 CPU-minutes of what was saved.
-
-## What is left to take out
-
-The budget holds with 16 CPU-minutes to spare on a quiet machine, but the
-earlier runs read up to 35 % apart for the same decks when the host was busy,
-so a loaded machine can still go over.
-
-Since that run three benches have become shorter. The model bench runs 10.3 us
-in place of 27 (doc/notes/model-bench-schedule.md), the restorer fault reruns
-the 1.65 us restorer bench in place of the model bench
-(doc/notes/restorer-bench.md), and the offset bench runs 1.8 us in place of
-2.7 (doc/notes/offset-bench-windows.md). In order of size, what is left is the
-window bench and its fault's rerun (28 CPU-minutes in the run above), the four
-conversion benches (28), the 30 offset samples and the model bench. Measured
-beside other simulations, the model bench still took 277 to 332 CPU-s a
-corner in two runs at each corner, around the plan's 5 CPU-minutes, most of it
-the settling after each of its steps, and it stays listed in signoff/pending.

@@ -16,7 +16,32 @@ within 0.7 %.
 | ff_hot_lv | ff | 125 C | 1.62 V | low |
 | ff_hot_lv_rhigh | ff | 125 C | 1.62 V | high |
 
-## Offset bench
+## With the level shifter, the window's hysteresis and the range-end wake-up
+
+`make crossed` was run again on the tree of commit 11a56d8 (level shifter,
+tail holds, window hysteresis, VG preset, offset bench of two windows), the
+four benches side by side with `--samples 0`, on 2026-12-21.
+
+| corner | KADC (kHz/mV) | against 266.7 | offset (mV) | worst kick (mV) | startup ratio | WIN_HI rise, fall (mV) | WIN_LO rise, fall (mV) |
+|---|---|---|---|---|---|---|---|
+| ss_cold_hv | 266.9 | +0.1 % | 0.86 | 2.6 | 1.0008 | 57.3, 38.4 | -57.8, -38.9 |
+| ss_cold_hv_rlow | 336.8 | +26.3 % | 0.73 | 3.1 | 1.0001 | 46.2, 29.6 | -46.2, -29.6 |
+| ff_hot_lv | 277.5 | +4.0 % | 0.81 | 2.0 | 1.0006 | 56.3, 34.3 | -56.4, -34.3 |
+| ff_hot_lv_rhigh | 221.0 | -17.1 % | 1.03 | 1.8 | 0.9991 | above 65, 44.2 | below -65, -44.6 |
+
+The gain still follows res_high_po, +26.3 % at ss_cold_hv_rlow, so
+crossed_gain stays listed until the calibrated mode. At ff_hot_lv_rhigh the
+window bench's ramp now stops at 65 mV and holds 10 mV beyond it, and both
+flags rose only in that hold, so their rising trips lie beyond the row's 65 mV
+and the bench prints 75 mV. Its static centre there is about 54 mV (44.5 mV
+over a gain 18 % low), and the lag of about 8 mV on the rising side comes on
+top. crossed_window stays listed. convert5 was stopped at the crossings before
+it finished, to keep the CI run that followed quiet, and is not part of this
+run.
+
+## First run
+
+### Offset bench
 
 | corner | KADC (kHz/mV) | against 266.7 | offset (mV, no mismatch) | worst kick (mV) | ring A at dV = 0 |
 |---|---|---|---|---|---|
@@ -35,7 +60,7 @@ slow die at 1.98 V is just outside the plan's 25 % for the crossed corners. It
 is listed in signoff/pending; the plan's answer is a gain lock (a replica ring
 counted against CLK that scales both ring currents) in a later release.
 
-## Startup and window
+### Startup and window
 
 | corner | startup ratio | WIN_HI rise, fall (mV) | WIN_LO rise, fall (mV) |
 |---|---|---|---|
@@ -50,7 +75,7 @@ compares copies of the branch currents, so its trip in millivolts follows the
 pair's gain, 18 % low there, and about 9 mV of lag at 20 mV/us comes on top.
 It is listed in signoff/pending; the same gain lock would hold it.
 
-## Conversion
+### Conversion
 
 convert5 with the logic in d_cosim, four codes a level after the sample that
 spans each step:
@@ -66,7 +91,7 @@ The row holds at every crossing. With the gain 26 % high, +-30 mV reads 2.5
 codes on average, as the offset bench's KADC predicts, and the first-order
 shaping spreads single codes by one either way.
 
-## What failed
+### What failed
 
 The window's trips at ff_hot_lv_rhigh (71.3 and -71.9 mV against 65 mV) and
 the gain at ss_cold_hv_rlow (+26.2 % against the plan's 25 %). Both follow

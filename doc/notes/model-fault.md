@@ -41,6 +41,17 @@ agreement 6.9 LSB, while tt and ff_hot convert normally. The fault now fails the
 row restorer_clocks instead, whose bench catches the same stopped clock at a
 tenth of the cost of three model runs (doc/notes/restorer-bench.md).
 
+With the restorer's output taken from the latch side that is low while the
+ring is stopped (doc/notes/supply-split.md), the latch at 0.7 um no longer
+flips at ss_cold for either ring, and the model bench then ends with no slope
+to fit, which is an error and no catch. The fault that moves the model's figure
+is now the latch at 0.6 um (tests/faults/restorer_latch_model.patch). In
+scratch runs at ss_cold, before the rings' wake-up change, it stopped the slow
+ring's clock at both range ends in the restorer bench and read an agreement of
+28.7 LSB in the model bench. Three model benches cost about 15 CPU-minutes, so
+this fault runs with `signoff run --release` only, which signoff/pending
+lists.
+
 The same runs measure the restorer's margin. At ss_cold, where the ring's drive
 is lowest, a latch 1.7 times stronger than drawn stops a ring slower than about
 85 MHz, while the drawn latch follows both rings over the whole range. The

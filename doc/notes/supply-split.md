@@ -20,14 +20,22 @@ The split bench found two more faults on the way.
   which is low while the ring is stopped, so the pfet is fully on and the nfet fully off.
   The clock is inverted, which the counters do not see.
 
-Split bench, schematic bias and restorers with the drawn core extracted, VDDA 1.98 V with
-VDDD 1.62 V and the reverse:
+The window's two output inverters were driven from VDDA nodes that are high in
+power-down, as the restorers' were, and drew 13 uA at ff_hot with VDDA low. Each
+flag now goes onto VDDD through a cross-coupled latch driven from nh and its
+complement, whose output node is at VDDD while the flag is low.
+
+Split bench in the CI run of 90d2da8, schematic level shifter, bias, restorers
+and window with the drawn core extracted, VDDA 1.98 V with VDDD 1.62 V and the
+reverse:
 
 | corner | KADC, kHz/mV | offset, mV | clock swing over VDDD | power-down, uA |
 |---|---|---|---|---|
-| tt | 270.4, 271.4 | 0.78, 0.61 | 1.035, 1.029 | 0.003, 0.18 |
-| ss_cold | 266.3, 263.9 | 0.66, 0.56 | 1.034, 1.021 | 0.0002, 0.0009 |
-| ff_hot | 271.3, 276.6 | 0.79, 0.39 | 1.034, 1.007 | 1.5, 13.2 |
+| tt | 269.4, 269.9 | 0.85, 0.81 | 1.035, 1.029 | 0.004, 0.003 |
+| ss_cold | 264.8, 262.3 | 0.79, 0.79 | 1.033, 1.020 | 0.0003, 0.0002 |
+| ff_hot | 269.6, 274.6 | 0.90, 0.89 | 1.034, 1.006 | 1.76, 1.24 |
 
-The 0.18 and 13.2 uA with VDDA low are the window's two output inverters, which are driven
-from VDDA nodes that are high in power-down, as the restorers' were.
+A swing above 1 is the ringing of the package inductance on each edge. The
+power-down row holds at tt, as the specification's power-down row does; at
+ff_hot the 1.2 to 1.8 uA are the leakage that the locked stretch row allows up
+to 5 uA.
