@@ -83,9 +83,11 @@ Scaled by that, the decks without the window cost what they did (the offset
 bench of 1.8 us read 75 to 83 CPU-s at the three corners), while every deck
 with the whole fixture costs 1.6 to 2.4 times its old figure: convert5 1,308
 to 1,350 CPU-s against about 560, ripple 837 to 909 against about 460, window
-782 to 859 against about 530. The window's changes (replica inverters on its
-decision nodes, its flags latched onto VDDD) are the likely cause; it was not
-isolated in this run.
+782 to 859 against about 530. The window changed (replica inverters on its
+decision nodes, its flags latched onto VDDD), but it explains only part of
+that: two scratch copies of this run's power deck at tt, run side by side after
+it, took 129 CPU-s with the new window and 111 with the old one. The rest has
+not been isolated.
 
 ## What was taken out, and what was added
 
