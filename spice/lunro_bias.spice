@@ -96,8 +96,8 @@ xpilot pilot VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=18.8 l=1 nf=4 ad=2.726 as=4
 xpilot_switch pilot boost VBP VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The sink's gate steps by more than a volt at each end of the boost, and its drain and mid
 * node follow through the wide device's overlap: the pilot rose 0.56 V over VDDA at the kick
-* and the mid node fell to -0.25 V when the boost ended (power bench, tt). Both are held
-* until the kick is over and again from the end of the boost. The pilot's hold fights the
+* and the mid node fell to -0.25 V when the boost ended (power bench, tt). The pilot is held
+* until the kick is over, the mid node from the end of the boost on. The pilot's hold fights the
 * kick, so it is the smallest that keeps the pilot within 0.2 V of VDDA at tt: at 1/0.15 the
 * rings took 0.1 us longer to settle at ss_cold, at 0.42/0.5 the pilot reached 0.27 V.
 xoff_pilot pilot HOLD_N VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
