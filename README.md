@@ -118,11 +118,11 @@ about 2 mV, and the ring answers a change of current with a time constant near
 0.1 us.
 
 The first stage of each ring is a NAND with a signal run, so the ring stops at
-its rails without a fight. At wake-up, two pfets on VBP charge VNA and VNB at
-about four times the branch current until a detector on the loads' common mode
-trips, and only then does run rise. A ring that ran while its sink was still
-off would pump VG up and stall, and it took 0.85 us to recover at ss_cold
-(`doc/notes/wake-precharge.md`). While the ring waits, a follower (one nfet
+its rails without a fight. When EN rises with the supplies up, two pfets on VBP
+charge VNA and VNB at about four times the branch current until a detector on
+the loads' common mode trips, and only then does run rise. A ring that ran
+while its sink was still off would pump VG up and stall, and it took 0.85 us to
+recover at ss_cold (`doc/notes/wake-precharge.md`). While the ring waits, a follower (one nfet
 with its gate and drain at VDDA) feeds VG against the sink, so the ring starts
 near its final rate. VG is held at VSSA in power-down
 (`doc/notes/wake-range-ends.md`). A cross-coupled pmos-input level shifter on

@@ -63,6 +63,10 @@ between them, and 8 each, in that sample and the one before. EN low clears
 VALID at once. A ring that stops late in a sample leaves that sample's code
 wrong with VALID high, and VALID falls from the next code.
 
+The wake-up and its 2 us run from EN rising with both supplies up. With EN
+already high while the supplies ramp, run rises before the precharge, and at
+ss_cold the code takes longer than 2 us to settle, so wait for VALID.
+
 ## Characteristics
 
 The tables and plots of this datasheet are from the CI run of commit 484c1f6.
@@ -86,7 +90,7 @@ benches are the same, line for line.
 | code error at nine inputs, mean of four codes (code_typical) | 1 LSB | 0.50 | | |
 | code error at five inputs within +-30 mV (code_corners) | 1 LSB | 0.25 | 0.25 | 0.25 |
 | input offset, mean +- 3 sigma of 30 samples (schematic mismatch) | +-15 mV | -4.0 to +6.1 | | |
-| code shift under 100 mV pp 1 MHz supply ripple (supply_ripple) | 1 LSB | 0.029 | 0.382 | 0.030 |
+| code shift under 100 mV pp 1 MHz supply ripple (supply_ripple) | 1 LSB | 0.029 | 0.382, read at +120 mV on an earlier core; the present tree fails this row: 1.139 at -240 mV in the CI run of 90d2da8, a listed miss | 0.030 |
 | upper flag, rising and falling trip (window_high) | 25 to 65 mV | 59.1, 39.4 | 58.6, 38.6 | 61.1, 40.4 |
 | lower flag, rising and falling trip (window_low) | -65 to -25 mV | -59.5, -39.7 | -58.9, -39.0 | -61.4, -40.6 |
 | EN to every later code within 1 LSB of final (wake_up) | 2 us | 1.73 | 1.84 | 1.78 |
@@ -128,10 +132,15 @@ CI run with the linear term, which the bench now uses.
 | third-order term of f_a - f_b | -4.2e-6 kHz/mV^3 | -1.15e-4 kHz/mV^3 | -6.1e-6 kHz/mV^3 |
 
 The ideal slope is 266.7 kHz/mV (two counts a code over 500 ns), so the gain
-is 2.7 % high at tt, 3.3 % high at ff_hot and on target at ss_cold. The supply
-sensitivity is highest at ss_cold, the lowest supply and temperature. There the
-transfer also bows by 0.165 LSB against its end points, and the model misses
-the transistors by 0.19 LSB at -240 mV, the input farthest from a fit level.
+is 2.7 % high at tt, 3.3 % high at ff_hot and on target at ss_cold. These
+three corners pair the resistor corner with a temperature that offsets it. The
+gain follows the res_high_po corner and temperature, so elsewhere in the supply
+and temperature range, with each process's own passives, it is off by as much
+as at the crossed corners, and codes beyond +-30 mV can lie more than one code
+from round(dV / 15 mV). The supply sensitivity is highest at ss_cold, the
+lowest supply and temperature. There the transfer also bows by 0.165 LSB
+against its end points, and the model misses the transistors by 0.19 LSB at
+-240 mV, the input farthest from a fit level.
 
 ![Transfer curve](plots/transfer.png)
 
@@ -162,11 +171,13 @@ ss_cold is the model's third-order term.
 
 ## Supply ripple
 
-The ripple bench (transistors, counters in d_cosim) reads the worst shift of
-the unquantised code under 100 mV peak-to-peak at 1 MHz on the supply rail,
-0.029, 0.382 and 0.030 LSB at tt, ss_cold and ff_hot (CI run above). The
-model's record is longer: `make ripple-long` runs 4096 codes at +120 mV with
-and without the same ripple on VDDA.
+The present tree fails the supply_ripple row at ss_cold: 1.139 LSB at -240 mV
+in the CI run of 90d2da8, a listed miss. The ripple bench (transistors,
+counters in d_cosim) reads the worst shift of the unquantised code under
+100 mV peak-to-peak at 1 MHz on the supply rail, 0.029, 0.382 and 0.030 LSB at
+tt, ss_cold and ff_hot in the CI run of 484c1f6, at +120 mV on an earlier core.
+The model's record is longer: `make ripple-long` runs 4096 codes at +120 mV
+with and without the same ripple on VDDA.
 
 With the tt parameters of the run above (`make ripple-long` on 2026-12-21),
 the mean code was 8.1653 with and without the ripple, and the spectra differ
@@ -226,7 +237,11 @@ restorers, window, decap and logic are not drawn yet.
   estimated wire loads.
 - At the crossed corners (ss at 1.98 V with passives low, ff at 1.62 V with
   passives high) the gain reads +26 % and the window's rising trips 71 mV,
-  outside the plan (doc/notes/crossed-corners.md).
+  outside the plan (doc/notes/crossed-corners.md). The gain is as far off at
+  fast transistors cold with passives low, and at slow transistors hot with
+  passives high, as at the crossed corners.
+- The present tree fails the supply_ripple row at ss_cold: 1.139 LSB at
+  -240 mV in the CI run of 90d2da8, a listed miss.
 - The restorer holds its margin at the drawn sizes, but a latch 1.7 times
   stronger stops a slow ring's restored clock at ss_cold
   (doc/notes/model-fault.md), and no mismatch run has been made at ss_cold.
